@@ -1,0 +1,34 @@
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists test pytest signoff clean
+all: netlists spice/cdac_array.spice
+
+netlists: $(NETLISTS)
+
+spice/cdac_array.spice: scripts/gen_cdac.py
+	python3 $< > $@
+
+pytest:
+	python3 -m pytest -q tests
+
+# the verdict is signoff's last line, and only SIGNOFF PASS is signed off
+signoff: all
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+test: all pytest signoff
+
+# xschem can exit 1 when several start at once without an undo file, hence undo_type memory
+build/xschem/%.spice: cells/%.sch $(wildcard cells/*.sym)
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem -N $*.spice $<
+	@test -s $@
+
+include $(wildcard mk/*.mk)
+
+clean:
+	rm -rf build
