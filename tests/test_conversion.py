@@ -65,3 +65,12 @@ def test_late_b_clock(tmp_path):
     waves = table(tmp_path, ["smp", "ca", "cb"], rows)
     assert conversion.late_b_clocks(waves, "ca", "cb", "smp", 0.9) == 1
     assert period
+
+
+def test_race_lead_inside_the_tie_window(tmp_path):
+    waves = race_waves(tmp_path, 2.000e-9, 2.005e-9, 1)
+    found = conversion.races(waves, "ca", "cb", "da", "db", "wb", 0.9, tie=15e-12)
+    assert [winner for _, winner, _ in found] == ["tie"]
+    assert conversion.race_figures(found)["race_wrong"] == 0
+    found = conversion.races(waves, "ca", "cb", "da", "db", "wb", 0.9, tie=2e-12)
+    assert conversion.race_figures(found)["race_wrong"] == 1

@@ -1,0 +1,116 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked concrete cases through it by hand, and the plan was fixed for each
+case they could show. A second reading of the plan and the specification added cases 13 to 15. The table
+keeps each failing case, its severity, the fix, and the test or run that covers it, with its status in
+this project. A status names the bench or test that was run; "open" means that the covering run does not
+exist yet or does not pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - 1
+     - B's preamplifier is off from f4, so its latch decides on its own offset and can win comparisons 8 to 10
+       by 1 LSB, taking the SNDR from 60.3 to 55.7 dB.
+     - high
+     - Latch clock B low from f4 to the next r0 and during A's low-noise calibration. A's decision is read
+       directly at f5 to f10.
+     - Controller testbench case with DONEB first in comparisons 6 to 10 (ctrl_sim). adc_levels prints
+       ``b_late_clocks``, the latch clock B edges after the race slots, held to 0 by the row
+       ``b_clock_after_race``.
+   * - 2
+     - The falling edge both reads the decision and resets the StrongARM, and the two paths race at ff_hot.
+     - high
+     - SR latch on each StrongARM output. The race result is held by its own arbiter cell.
+     - strongarm_hold prints how long the held output stays valid after the latch clock falls. ctrl_flow
+       takes it as input hold.
+   * - 3
+     - A trim step that follows the tail current grows with temperature, and the search on floating plates
+       sees false input from the moving preamplifier drains.
+     - high
+     - Trim unit from VREF across res_high_po, first trial applied before the plates open, plates closed again
+       before the last decisions, thermometer upper bits, unit sigma at most 1 %.
+     - cmp_cal at every corner with 6 seeds; bias_loop. The variant that releases the plates at code 0 and
+       at the final code is not built.
+   * - 4
+     - A quarter-step search cell or one of the wrong sense keeps a code 0.5 to 1.5 steps from the null.
+     - high
+     - Cell of exactly half a step, trials half a step below their code.
+     - Controller testbench with the null swept in 0.05-step increments (ctrl_sim). trim_step prints
+       the half-step ratio.
+   * - 5
+     - A low-noise gain of 16 drops the preamplifier output at ss_hot until the input pair leaves saturation.
+     - high
+     - Second load in parallel for a gain of about 8, headroom checked at 110 C and -20 C.
+     - cmp_noise prints the low-noise operating point at codes 0, 15, 16 and 31.
+   * - 6
+     - Calibration started before the bias settled, so the thresholds moved once it did.
+     - medium
+     - 18-clock wait after reset, bias settled within 0.6 us.
+     - cmp_cal starts from a 0.1 us supply ramp with reset released at its end; bias_start.
+   * - 7
+     - Nothing checked sampler distortion, and at ss_cold a tracking time constant that varies with input
+       level costs SNDR.
+     - medium
+     - Tracking time constant varying at most 0.3 ns over 0 to 1.2 V, LVT devices, top-plate switch at most
+       1.5 kOhm.
+     - sampler and tgate_r at every corner, rows ``sampler_spread`` and ``top_switch_r``. The model's sampler
+       term is not built.
+   * - 8
+     - The controller's gate netlist at transistor level through calibration and two conversions costs about
+       44 CPU-minutes.
+     - medium
+     - CAL_EN low skips calibration, so the power run covers one conversion.
+     - adc_power, with CAL_EN low.
+   * - 9
+     - The comparator rows are required on the extracted core, but a configuration of kind models judges
+       what it is given.
+     - medium
+     - Once drawn, cmp_pair's cell takes its layout, and a configuration of kind analog holds its DRC and LVS.
+     - Not built: the layout of cmp_pair is pending.
+   * - 10
+     - 21 bottom-plate nets for 22 groups made mid-scale 511 or 513 and let an over-range input wrap.
+     - low
+     - 22 nets, each termination unit on its own switch.
+     - tests of the array netlist (units per net); controller testbench at 0.5, 1023.5 and beyond full
+       scale.
+   * - 11
+     - The flip-flops' clock power alone exceeded the controller's 120 uW line.
+     - low
+     - 200 uW line, holding registers clock-gated.
+     - adc_power; ctrl_flow.
+   * - 12
+     - 990.7 kHz is not coherent in a 4096-point record.
+     - low
+     - 2029/4096 of 2 MS/s.
+     - The model, not built.
+   * - 13
+     - One noisy early decision can keep a code 1.4 mV from the null, and cmp_cal cannot see it because the
+       devices are silent in transient. Opposite errors also narrow the race spacing below 14 mV.
+     - high
+     - Each search ends with trials one step either side of the kept code, which can move the code by one
+       step, within the 64 clocks.
+     - Controller testbench (ctrl_sim). The replay of the search in the model with each mode's noise is not
+       built.
+   * - 14
+     - The race can be dead or reversed with every row met, since the held outputs give no edge when two
+       decisions are equal.
+     - high
+     - DONE taken before the SR latch, race capture in its own arbiter cell on the two DONE signals.
+     - adc_levels prints ``race_wrong`` (races in which the captured winner is not the first DONE) and the
+       wins of each comparator, held by the rows ``race_first_wins`` and ``race_both_win``.
+   * - 15
+     - Sixteen samples of a 990.7 kHz sine fall within 25 degrees of the envelope, so a fitted sine absorbs
+       a large cubic error.
+     - medium
+     - adc_sine runs at 7/16 of the sample rate, so its sixteen conversions fall on sixteen evenly spaced
+       phases.
+     - adc_sine; the known-answer test of the sine fit with a third harmonic.
