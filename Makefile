@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff clean
+.PHONY: all netlists test pytest signoff levels clean
 all: netlists spice/cdac_array.spice
 
 netlists: $(NETLISTS)
@@ -32,3 +32,7 @@ include $(wildcard mk/*.mk)
 
 clean:
 	rm -rf build
+
+# five code-centre levels through the whole converter at tt, about half an hour of ngspice
+levels: all
+	signoff sim signoff/sar_adc.toml adc_levels --corner tt
