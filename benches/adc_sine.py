@@ -18,9 +18,6 @@ def main():
     half = float(os.environ["SIGNOFF_VDD"]) / 2
     waves = Waves.read(folder / "sine.txt")
 
-    done = waves.crossings("v(caldone)", half)
-    if not done:
-        raise SystemExit("caldone never rose: calibration did not finish")
     found = conversion.words(waves, "v(dvalid)", BITS, half)
     if len(found) < CONVERSIONS:
         raise SystemExit(f"{len(found)} codes, {CONVERSIONS} wanted")

@@ -57,22 +57,32 @@ def main():
         raise SystemExit("reset was never released or caldone never rose")
     print(f"cal_clocks = {(done[0] - released[0]) / PERIOD:.2f}")
 
-    thresholds, residuals = {}, {}
+    # a state without a threshold prints no figure of its own, so the rows that need it fail
+    thresholds, residuals, missing = {}, {}, []
     for state, (name, clock, decision, _) in STATES.items():
-        threshold, reference = state_threshold(waves, state, clock, decision, half)
+        try:
+            threshold, reference = state_threshold(waves, state, clock, decision, half)
+        except ValueError as error:
+            missing.append(f"{name}: {error}")
+            continue
         thresholds[state], residuals[state] = threshold, threshold - reference
         print(f"offset_{name}_mv = {1e3 * residuals[state]:.4f}")
 
-    print(f"offset_after_mv = {1e3 * max(abs(residuals[state]) for state in (1, 2, 3)):.4f}")
-    print(f"offset_before_mv = {1e3 * max(abs(residuals[state]) for state in (4, 5, 6)):.4f}")
-    print(f"shift_mv = {1e3 * (thresholds[1] - thresholds[2]):.4f}")
+    if all(state in residuals for state in (1, 2, 3)):
+        print(f"offset_after_mv = {1e3 * max(abs(residuals[state]) for state in (1, 2, 3)):.4f}")
+    if all(state in residuals for state in (4, 5, 6)):
+        print(f"offset_before_mv = {1e3 * max(abs(residuals[state]) for state in (4, 5, 6)):.4f}")
+    if 1 in thresholds and 2 in thresholds:
+        print(f"shift_mv = {1e3 * (thresholds[1] - thresholds[2]):.4f}")
 
     # the codes in use while their own trimmed state was measured
     phase = waves["v(phase)"]
-    middle = [next(time for time, value in zip(waves.time, phase) if round(value) == 10 + state) for state in (1, 2, 3)]
-    print(f"code_a_mod = {code(waves, 'ca', middle[0], half)}")
-    print(f"code_b_mod = {code(waves, 'cb', middle[1], half)}")
-    print(f"code_a_ln = {code(waves, 'ca', middle[2], half)}")
+    for state, name, prefix in ((1, "a_mod", "ca"), (2, "b_mod", "cb"), (3, "a_ln", "ca")):
+        start = next((time for time, value in zip(waves.time, phase) if round(value) == 10 + state), None)
+        if start is not None:
+            print(f"code_{name} = {code(waves, prefix, start, half)}")
+    for line in missing:
+        print(f"no threshold for {line}", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sustrim.decision import bisection_control, decision_delay, level_at, printed_value, worst  # noqa: E402
+from sustrim.waves import Waves  # noqa: E402
+
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+OVERDRIVE = 25e-6
+SEARCH = (-0.02, 0.02, 18)
+TRIAL = "tran 5p 4n"
+FINAL = "tran 5p 7n"
+CLOCK = "0 {vdd} 1e-9 1e-10 1e-10 1.78e-8 3.57e-8"
+
+CONTROLS = ["mod_a", "ln_a", "mod_b", "ln_b", "shift_a", "shift_b", "half_a", "half_b",
+            "code_a4", "code_a3", "code_a2", "code_a1", "code_a0", "code_b4", "code_b3", "code_b2", "code_b1",
+            "code_b0"]
+
+# a at the untrimmed centre, so its threshold is its offset before trim; b as in the race or off
+STATES = {
+    "mod": dict(mod_a=1, mod_b=1, shift_b=1, half_a=1, half_b=1, code_a4=1, code_b4=1),
+    "ln": dict(ln_a=1, half_a=1, half_b=1, code_a4=1, code_b4=1),
+}
+
+DECK = """decision time of comparator a after its threshold is found
+.include {header}
+.include {netlist}
+.include {sc_hd}
+.include {root}/spice/comparator.spice
+.include {root}/spice/cmp_pair.spice
+
+vdd vdd 0 {{vdd}}
+vref_source vref_source 0 {{vref}}
+rref vref_source vref 10
+xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
+cvcm vcm 0 2p
+
+* top plates: a floating differential source about 0.9 v behind 1 kohm, with the array's 5.5 pf on each side
+vcm cm 0 0.9
+rcmp sp cm 1meg
+rcmn sn cm 1meg
+vd sp sn dc 0
+rsp sp inp 1k
+rsn sn inn 1k
+cdp inp 0 5.5p
+cdn inn 0 5.5p
+
+{controls}
+
+* latch clocks through kit clock buffers
+vclk_a clk_a_source 0 pulse({clock})
+vclk_b clk_b_source 0 pulse({clock})
+xbuf_a clk_a_source 0 0 vdd vdd latch_a sky130_fd_sc_hd__clkbuf_4
+xbuf_b clk_b_source 0 0 vdd vdd latch_b sky130_fd_sc_hd__clkbuf_4
+
+xp inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
++ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
++ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
+
+* the controller's input buffers as loads
+xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
+xldb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
+xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+{runs}
+.endc
+.end
+"""
+
+
+def control_sources():
+    lines = []
+    for name in CONTROLS:
+        lines.append(f"v{name} {name}_source 0 dc 0")
+        lines.append(f"r{name} {name}_source {name} 1k")
+    return "\n".join(lines)
+
+
+def runs(vdd):
+    lines = []
+    clock = CLOCK.format(vdd=vdd)
+    flat = CLOCK.format(vdd=0)
+    # a decided 1 when its latch node x fell below y
+    decided = "v(xp.xa.xlatch.y)[length(time)-1] - v(xp.xa.xlatch.x)[length(time)-1]"
+    for mode, state in STATES.items():
+        for name in CONTROLS:
+            lines.append(f"alter v{name} dc = {state.get(name, 0) * vdd}")
+        lines.append(f"alter @vclk_b[pulse] = [ {clock if mode == 'mod' else flat} ]")
+        low, high, steps = SEARCH
+        lines.append(bisection_control("vd", low, high, steps, TRIAL, decided))
+        lines += ["setplot const", f"let {mode}_threshold = vd_threshold", f"print {mode}_threshold",
+                  f"let {mode}_above = vd_threshold + {OVERDRIVE}", f"let {mode}_below = vd_threshold - {OVERDRIVE}"]
+        for side in ("above", "below"):
+            lines += [f"alter vd dc = $&{mode}_{side}", FINAL,
+                      f"wrdata {mode}_{side}.dat v(latch_a) v(done_a) v(da) v(latch_b) v(done_b)"]
+    return "\n".join(lines)
+
+
+def delays(run, mode, vdd):
+    found = []
+    for side, expected in (("above", 1), ("below", 0)):
+        waves = Waves.read(run / f"{mode}_{side}.dat")
+        delay = decision_delay(waves, "v(latch_a)", "v(done_a)", vdd)
+        decided = level_at(waves, "v(da)", waves.time[-1], vdd)
+        if decided != expected:
+            raise ValueError(f"{mode}: 25 uV {side} the threshold a decided {decided}, not {expected}")
+        found.append(delay)
+    return found
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       sc_hd=STANDARD_CELLS, controls=control_sources(), clock=CLOCK.format(vdd=vdd),
+                       runs=runs(vdd))
+    (run / "cmp_decide.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "cmp_decide.sp"], cwd=run, capture_output=True, text=True)
+    (run / "cmp_decide.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        print("ngspice failed, see cmp_decide.log", file=sys.stderr)
+        return 1
+
+    for mode in STATES:
+        threshold = printed_value(result.stdout, f"{mode}_threshold")
+        low, high, _ = SEARCH
+        if not low + 1e-4 < threshold < high - 1e-4:
+            raise ValueError(f"{mode}: the threshold search ended at the edge of its interval ({threshold:g} V)")
+        print(f"t_{mode}_ns = {worst(delays(run, mode, vdd), largest=True) * 1e9:.4f}")
+        print(f"offset_{mode}_mv = {threshold * 1e3:.4f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,160 @@
+Comparator chain
+================
+
+Each comparator is a resistively loaded NMOS preamplifier, a 5-bit current-steering trim DAC on the
+preamplifier outputs and a StrongARM latch with hold latches on its outputs. ``cmp_pair`` holds two
+comparators on the same top plates, A with the positive fixed branch and B with the negative one, and a
+transistor arbiter that tells which latch decided first. The leaf cells are xschem schematics in
+``cells/`` and the two levels above them are hand-written SPICE in ``spice/``.
+
+In moderate mode the preamplifier runs 10 uA at a gain of 4. In low-noise mode it runs 40 uA with a second
+load in parallel, for a gain of about 7. The tail currents come from the constant-gm bias, so the input
+pair's gm follows 1/R of its res_high_po resistor, and the trim unit is VREF across the same resistor type.
+One trim step is therefore 1.2 mV at the comparator input at every corner and in both modes.
+
+Cells
+-----
+
+============== ========================================================================== ============
+Cell           Ports                                                                      Source
+============== ========================================================================== ============
+``preamp``     inp inn outp outn ibias mod ln VDD VSS                                      schematic
+``trim_dac``   outp outn code4 code3 code2 code1 code0 half shiftp shiftn iref mod ln      schematic
+               VDD VSS
+``strongarm``  clk inp inn outp outn done VDD VSS                                          schematic
+``race``       done_a done_b winb VDD VSS                                                  schematic
+``comparator`` inp inn clk outp outn done ibias iref code4 code3 code2 code1 code0 half    SPICE
+               shiftp shiftn mod ln VDD VSS
+``cmp_pair``   inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a        SPICE
+               half_b code_a[4:0] code_b[4:0] ibias_a ibias_b iref_a iref_b da db winb
+               done_a done_b VDD VSS
+============== ========================================================================== ============
+
+``outp`` of a comparator is its decision d, 1 when v(inp) - v(inn) is above its threshold. ``done`` is
+high once the StrongARM has decided and low while it resets. ``winb`` is 1 when ``done_b`` rose first and
+holds until the next race. Both mode inputs low turn a comparator off.
+
+========= ======= ============================ ===================================================
+mod       ln      Preamplifier                 Trim DAC
+========= ======= ============================ ===================================================
+0         0       off, no current              off, the unit gates are held on their line
+1         0       moderate, 10 uA, gain 4      buses to the outputs through a 0.27 divider
+x         1       low-noise, 40 uA, gain 7     buses straight to the outputs
+========= ======= ============================ ===================================================
+
+Preamplifier
+------------
+
+The input pair is nfet_01v8_lvt, W = 100 um in 10 fingers, L = 0.5 um. It works in weak inversion
+(gm/ID of about 25 in moderate mode and 23 in low-noise mode at tt). The low threshold keeps the tail node
+at 0.34 V or more with 0.9 V inputs at ss_cold. The loads are res_high_po, 0.69 um wide, 87 um long for
+the moderate load and 58 um for the second load, which a 2 um PMOS switches in. The tail is a mirror of
+2.5 uA units (W = 4 um, L = 1 um) fed by ``ibias`` into its own diode, with four units in moderate mode
+and sixteen in low-noise mode. The groups are switched in their drains, so a mode change disturbs the bias
+line only by the channel charge of the group. The line settles in about 10 ns.
+
+Trim DAC
+--------
+
+The unit cell is nfet_01v8, W = 0.42 um, L = 12 um, at 300 nA. Its gm/ID is 5.3 to 6.7 over the corners,
+so the kit's threshold mismatch gives a unit sigma of about 1 %. ``iref`` feeds a diode of eight units.
+``code4`` and ``code3`` are decoded to three thermometer segments of eight units, and ``code2`` to ``code0``
+steer 4, 2 and 1 unit. Every segment is made of whole units, so all cells share the same narrow-width
+error. A steered unit goes to ``busp`` (threshold up) or ``busn`` (threshold down), and code 31 puts
+31 units on ``busp``, which is +18.6 mV. One more unit goes to ``busn`` while ``half`` is high and is
+dumped to VDD otherwise, so ``half`` moves the threshold down by exactly half a step, and code 16 with
+``half`` high is the untrimmed centre. The fixed branches are 14 units each, in one short device
+(W = 0.64 um, L = 1 um), and steer to ``busp`` (``shiftp``) or ``busn`` (``shiftn``).
+
+The units run at the low-noise current in both modes. In low-noise mode the buses reach the outputs
+directly. In moderate mode each bus reaches its output through a res_high_po divider, r_a from VDD to the
+tap and r_b from the tap to the output, which passes r_a / (r_a + r_b) = 0.27 of the bus current whatever
+the load. That ratio is the moderate over low-noise gm of the input pair, so the step is the same in both
+modes without switching any current source. The bus switches are pfet_01v8_lvt, because the buses sit at
+0.9 to 1.7 V.
+
+When the comparator is off, an LVT switch isolates the unit gates from the diode and the buses open. The
+units then collapse and their channel charge moves the isolated line down, and when they are enabled again
+the same charge brings it back. Without the switch the mirror took about 70 ns to recover from this kick,
+which is most of the 125 ns between B's enable at f10 and its first race.
+
+StrongARM and hold latches
+--------------------------
+
+The input pair is 6/0.3 um and the cross-coupled pairs are at minimum length (NMOS 2 um, PMOS 3 um).
+With 0.3 um cross-coupled devices the drain nodes dwelt near 0.7 V for 2 ns at ss_cold before regenerating.
+``x`` and ``y`` each drive one inverter with a low switching point, so their common-mode fall before
+regeneration does not raise ``done``. ``done`` is taken from these inverters, before the hold latches.
+Each output has its own NOR latch, set by its side and cleared by the other. The NOR that holds the
+inverted state has a strong pull-up and a weak pull-down, so both outputs come up low with the supply
+and stay low until the first decision. A DC operating point can still find either state.
+
+Race
+----
+
+Two cross-coupled NAND2 gates form the mutual-exclusion element, and a NAND SR latch after it holds
+``winb``. The A-side pull-down is 1.26 um against 0.84 um, so a tie goes to A. B must be 5 to 10 ps earlier
+to win.
+
+Figures
+-------
+
+Every figure below comes from the schematic with the bias block's own currents (``cells/bias.sch``).
+Each was printed by ``signoff sim signoff/sar_adc.toml BENCH --corner CORNER``.
+
+==================================== ========= ========= ========= ========= ===================
+Figure                               tt        ss_cold   ss_hot    ff_hot    Bench
+==================================== ========= ========= ========= ========= ===================
+low-noise noise (mV rms)             0.178     0.154     0.187     0.215     cmp_noise
+  preamplifier part (mV rms)         0.146     0.127     0.159     0.174     cmp_noise
+  latch part (mV rms)                0.101     0.086     0.100     0.126     cmp_noise
+low-noise gain                       6.84      6.80      7.14      6.92      cmp_noise
+latch window (ps)                    44        62        80        36        cmp_noise
+V_DS - 4 U_T, worst code (mV)        930       851       606       943       cmp_noise
+gain ratio, worst code               0.959     0.948     0.975     0.973     cmp_noise
+tail node, low-noise (V)             0.382     0.337     0.405     0.441     cmp_noise
+moderate decision, 25 uV (ns)        0.579     1.161     0.872     0.429     cmp_decide
+low-noise decision, 25 uV (ns)       0.570     1.096     0.874     0.427     cmp_decide
+step, moderate (mV)                  1.218     1.215     1.179     1.243     trim_step
+step, low-noise (mV)                 1.230     1.239     1.162     1.212     trim_step
+range, worst side (mV)               18.88     18.83     18.00     18.79     trim_step
+half step over mid step              0.503     0.503     0.503     0.502     trim_step
+fixed branch (mV)                    8.21      7.66      8.47      8.90      trim_step
+moderate gain                        3.96      3.97      4.06      3.96      trim_step
+output hold after clock fall (ns)    18.25     18.44     18.44     18.14     strongarm_hold
+==================================== ========= ========= ========= ========= ===================
+
+The offset before trim was taken with ``signoff sim signoff/sar_adc.toml cmp_decide --corner tt --samples 6``.
+In moderate mode the six thresholds at the untrimmed centre were -2.74, -4.40, 2.11, 1.30, -3.12 and
+-1.02 mV (sigma 2.6 mV). In low-noise mode they were -0.81, -1.18, 0.93, 0.91, -2.01 and -0.83 mV
+(sigma 1.2 mV). The moderate figure is mostly the latch offset divided by the gain of 4. The same six seeds
+of ``trim_step`` gave a mid-code step of 1.05 to 1.27 mV and a half-step ratio of 0.48 to 0.58.
+
+The noise estimate
+------------------
+
+ngspice has no periodic noise analysis, so ``cmp_noise`` estimates. The preamplifier's ``.noise`` is taken
+in low-noise mode with the trim DAC and the latch (in reset) attached and the input at the threshold. Its
+output density from 1 kHz to 20 GHz is weighted by sinc^2(pi f T) of the latch's integration window T and
+referred to the input by the DC gain. T runs from the latch clock's rising edge until the common mode of the
+latch's drain nodes has fallen to half the supply. The latch's own part is 4 k T gamma / (gm T) of its input
+pair with gamma = 1.5. gm T is the latch's differential gain over the window (from two transients 0.2 mV
+either side of the threshold) times the drain-node capacitance, which is the charge one input device removed
+over the window divided by the common-mode swing. The latch keeps integrating after T, so the latch part is
+an upper estimate.
+
+Checks outside the benches
+--------------------------
+
+These were run once on the netlisted cells in separate transient decks that are not part of the
+configuration, with the bias block feeding the comparator.
+
+* Mode change at code 24: after moderate to low-noise, the threshold was 0.08 mV off at tt (0.11 mV at
+  ss_cold) 17.9 ns later and under 0.004 mV 35.7 ns later. From off to moderate it was 0.012 mV off
+  (0.021 mV at ss_cold) 125 ns later.
+* Headroom with code 31 and the fixed branch on, inputs balanced: the lower preamplifier output was
+  1.017 V in low-noise mode and 1.305 V in moderate mode at ss_hot, 1.157 V and 1.377 V at ss_cold.
+* Supply ramps of 0.1 us and 1 us with the latch clocks low: ``outp``, ``outn``, ``done`` and ``winb``
+  came up low at all four corners. The power-up state of ``winb`` is not specified.
+* Race ties: with ``done_b`` leading by 2 ps or less, or lagging, A won at every corner. B won when it led
+  by 10 ps (5 ps at tt).
