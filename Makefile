@@ -36,3 +36,16 @@ clean:
 # five code-centre levels through the whole converter at tt, about half an hour of ngspice
 levels: all
 	signoff sim signoff/sar_adc.toml adc_levels --corner tt
+
+# one conversion with the controller's gate netlist on transistors at tt, longer than the sign-off run allows;
+# the leaf netlists keep their subcircuit lines, which xschem comments out in its top cell
+power: all
+	mkdir -p build/power
+	{ echo "adc_power at tt"; \
+	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
+	  echo ".param vdd=1.8 vref=1.2"; echo ".temp 27"; \
+	  echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; \
+	  for cell in $(NETLISTS); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$cell; done; \
+	  echo ".include $(CURDIR)/spice/cdac_array.spice"; \
+	  sed '1d; s#\$$ROOT#$(CURDIR)#g' benches/adc_power.sp; } > build/power/adc_power.sp
+	cd build/power && ngspice -b adc_power.sp | tee adc_power.log

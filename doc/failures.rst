@@ -4,3 +4,86 @@ Design failures
 Each failure met while designing the converter is kept here with its cause and the fix that was made.
 The run that showed it is named where it came from a bench.
 
+Bias and switches
+-----------------
+
+Sampler spread at ss_cold
+   A 30 um input NMOS gave 0.26 ns of tracking time-constant spread over seven input levels, because the
+   NMOS weakens near 0.8 V. The NMOS was widened to 70 um. A 0.05 V grid then found the true peak at
+   0.85 V, which the 0.2 V grid had missed, and the spread is 0.233 ns (sampler, ss_cold).
+
+Reference switch time constant read 3.4 to 4.0 ns
+   The bench let the top plate recover through the closed top-plate switch, which is open during
+   conversion. The bench now holds the top plate at VCM, which is the stiffer and conservative load.
+
+MIM unit larger than planned
+   The kit's 1.5 um unit is 5.45 fF, and 6.8 fF at the high capacitance corner, so the largest net is
+   1.24 to 1.55 pF. The switches are sized with the kit's values.
+
+Start-up pull-up at the ss corner
+   A 0.42/20 um PMOS stops the ss models with a parameter error, and the first detector was too weak, so
+   start-up stayed on and the core ran at 12 uA. The detector is half the size of the core NMOS and the
+   pull-up is two 0.42/19 um PMOS in series.
+
+VREF/R loop without headroom at ss_cold
+   A standard PMOS mirror diode starved the follower and iref fell to 1.45 uA. The mirrors and the follower
+   are LVT devices.
+
+Bias start-up 0.7 us at ss_cold
+   The core's NMOS gate carried too much capacitance, the start-up kick was weak, and the amplifier slewed
+   its compensation capacitor from ground. Smaller core devices (10/0.5 um), a 50 fF kick capacitor and
+   compensation split between VDD and VSS give 0.49 us.
+
+VCM stuck low with the plates attached
+   The top-plate switches are closed during reset, so VCM charges both plates from zero. A 480 kOhm divider
+   reached only 0.81 V after 3 us. The divider is four 6.5 kOhm segments, which costs about 52 uW from VREF
+   at tt.
+
+iref mismatch
+   A 4/2 um mirror gave 6 % sigma on iref. An 8/4 um mirror gives 2.7 %.
+
+Comparator chain
+----------------
+
+Slow decision at ss_cold
+   With 0.3 um cross-coupled devices the latch nodes hovered near 0.7 V and the decision took 2.3 ns.
+   Minimum-length, wider devices and inverters with a low switching point, which keep done from rising on the common-mode
+   fall give 1.16 ns (cmp_decide, ss_cold).
+
+Trim DAC bus switches starved at ss_cold
+   Standard PMOS switches were too weak with the buses at 0.9 to 1.7 V, so the units left saturation. They
+   are LVT PMOS of 2/0.35 um.
+
+Trim DAC segment ratios
+   The narrow-width effect skewed wide segments against minimum-width ones and put code 16 with the half
+   cell on about 0.5 mV off centre. Every segment is now made of whole units.
+
+Race ties went to B at ss_cold
+   The arbiter was symmetric. The A-side pull-down is 1.26 um against 0.84 um, so a tie goes to A.
+
+Trim DAC recovery after off mode
+   When a comparator was switched off the mirror gate line was released, and B's trim took about 70 ns to
+   recover after it came back on. A hold switch keeps the unit gates on their line while the comparator is
+   off.
+
+Converter
+---------
+
+First calibration run of comparator B
+   In cmp_cal at tt, B's first search decisions after it was switched on disagreed with its later decisions
+   at the same code (seed 1: trial code 8 gave 0 at clock 40 and 1 at clocks 50 and 52), so the kept code
+   left B's threshold more than 2 mV below its target. A nominal run that saved B's preamplifier outputs
+   showed the cause: with the input held at -8.0 mV, their difference moved from -31 to -17.5 mV over
+   clocks 39 to 41, so B's trim and shift currents take over 100 ns to arrive after B comes out of off
+   mode. This is not fixed yet, and the calibrated offset and shift rows stay open.
+
+Race measurement
+   The first adc_levels run at tt counted 19 of 30 races as captured by the wrong comparator. All of them
+   were near-ties, with DONE edges 4 to 8 ps apart, which the arbiter gives to A by design. The
+   measurement now counts a lead under 15 ps as a tie, and every race outside that window was captured by
+   the first DONE.
+
+Simulation time
+   The bottom-plate switches carry about 1000 of the core's transistors, and with them the whole converter
+   simulates at about 2 minutes a microsecond. The first adc_sine and adc_power runs stopped at signoff's
+   30-minute default, so those benches have longer limits and adc_sine skips calibration.
