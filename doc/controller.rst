@@ -72,16 +72,18 @@ f13          ``smp`` opens, the array returns to mid-scale
 Calibration
 -----------
 
-With ``cal_en`` at 1 the controller calibrates three states in turn. Only the searching comparator's
-latch clock runs, and the other preamplifier is off.
+With ``cal_en`` at 1 the controller calibrates three states in turn, and only the searching
+comparator's latch clock runs. In the two moderate searches the other preamplifier runs as it does in
+the race, so both have settled and draw their working currents: B is switched on with A at the start
+of the bias wait, and A keeps its new code TA_MOD while B searches. B is off in the TA_LN search.
 
-======== ============================ ======= ================= ================
-State    Mode                         Shift   Array R in search Target threshold
-======== ============================ ======= ================= ================
-TA_MOD   A moderate                   A on    508               +4 LSB
-TB_MOD   B moderate                   B on    516               -4 LSB
-TA_LN    A low-noise, B off           off     512               0
-======== ============================ ======= ================= ================
+======== ================== ======= =========================== ========== ================
+State    Searching          Shift   Other comparator            Array R    Target threshold
+======== ================== ======= =========================== ========== ================
+TA_MOD   A moderate         A on    B moderate, shift, code 16  508        +4 LSB
+TB_MOD   B moderate         B on    A moderate, shift, TA_MOD   516        -4 LSB
+TA_LN    A low-noise        off     B off                       512        0
+======== ================== ======= =========================== ========== ================
 
 During each search the half cell is on, so a trial code sits half a step below the threshold that
 the same code gives in use. A decision of 1 keeps the bit under test, which makes the kept code the
@@ -126,8 +128,10 @@ Test states
 A nonzero ``test`` is taken at the next conversion boundary (f10, or the end or skip of calibration).
 The controller closes ``top`` over the mid-scale word with ``smp`` open, opens it 1.5 clocks later,
 sets the array to R on the next falling edge, and from then on clocks only the selected comparator at
-every rising edge. A change of ``test`` is taken at the next falling edge; 0 returns to conversions
-through a normal sampling phase, and another state starts over. The value 7 is treated as 0.
+every rising edge. In states 1, 2, 4 and 5 the other comparator runs as in the race (moderate, its
+calibrated code and its shift), and in states 3 and 6 B is off. A change of ``test`` is taken at the
+next falling edge; 0 returns to conversions through a normal sampling phase, and another state starts
+over. The value 7 is treated as 0.
 
 ==== ==================== ======== =========== ==== ===
 test Comparator and mode  Code     Shift       Half R
@@ -148,7 +152,7 @@ latch-and-AND clock gate each, and load only when they change. Their data never 
 that loads them: a kept code is stored one edge after its search ends, and R is steady at f10. The
 reset synchroniser, the sequencer, R, the array word, the output codes and the modes are ordinary
 falling-edge registers, and ``top`` is the AND of a falling-edge and a rising-edge register. The gate
-netlist has 108 flip-flops and four latches.
+netlist has 107 flip-flops and four latches.
 
 Co-simulation wrapper
 ---------------------
@@ -223,8 +227,9 @@ comparators with offsets, 1.2 mV trim steps, the half cell and the shifts, and a
 time. The model also fails the run on a latch edge with the top plates closed, within 10 ns of an
 array or trim move, or with the comparator's preamplifier off, on ``bit_n`` not the complement of
 ``bit_p``, on a conversion step that goes against the decision it should follow, and on sampling
-with the array off mid-scale while ``smp`` is open. The bench prints ``failures`` and
-``unknown_outputs``.
+with the array off mid-scale while ``smp`` is open. It also requires B off whenever A decides in
+low-noise mode, and the other comparator running as in the race during a moderate search. The bench
+prints ``failures`` and ``unknown_outputs``.
 
 ====================== ==============================================================================
 Case                   Check
