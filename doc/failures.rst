@@ -69,13 +69,21 @@ Trim DAC recovery after off mode
 Converter
 ---------
 
-First calibration run of comparator B
+Comparator B calibrated off target
    In cmp_cal at tt, B's first search decisions after it was switched on disagreed with its later decisions
    at the same code (seed 1: trial code 8 gave 0 at clock 40 and 1 at clocks 50 and 52), so the kept code
    left B's threshold more than 2 mV below its target. A nominal run that saved B's preamplifier outputs
-   showed the cause: with the input held at -8.0 mV, their difference moved from -31 to -17.5 mV over
-   clocks 39 to 41, so B's trim and shift currents take over 100 ns to arrive after B comes out of off
-   mode. This is not fixed yet, and the calibrated offset and shift rows stay open.
+   showed the cause: with the input held at -8.0 mV their difference moved from -31 to -17.5 mV over
+   clocks 39 to 41, so B's trim and shift currents take over 100 ns to arrive after B leaves off mode. The
+   controller now switches B on together with A at the start of calibration. In the clean-clone run of
+   .ci/run in this session every seed at tt, ss_cold and ss_hot then calibrated within 0.61 mV, with a
+   spacing of 14.95 to 16.91 mV. In conversions B is still switched on only 3.5 clocks before the race, so
+   its threshold in the first comparisons can be off by a few millivolts, which the redundancy covers.
+
+Spacing under 14 mV at ff_hot
+   The calibrated spacing between A and B fell to 13.89 and 13.90 mV in two ff_hot seeds of the
+   clean-clone run of this session. The cause is not traced yet and the row stays open (see the attempt
+   record for the spacing).
 
 Race measurement
    The first adc_levels run at tt counted 19 of 30 races as captured by the wrong comparator. All of them

@@ -21,22 +21,24 @@ with a 5-bit current trim DAC.
 
 ## Results
 
-Every figure below comes from the schematics (no block is drawn yet), from `signoff sim
-signoff/sar_adc.toml BENCH --corner CORNER` runs made while the blocks were designed, before the sign-off
-run of the CI. The CI log prints the sign-off run's own table (`build/signoff/sar_adc/spec/table.md`), and
-`signoff/pending` lists every row that is not met yet with its reason.
+Every figure below comes from the schematics, since no block is drawn yet. The block rows and the
+calibration rows come from the run of `.ci/run` on a clean clone in the session that built this first
+cut (six mismatch seeds a corner for the calibration). The converter rows come from `signoff sim
+signoff/sar_adc.toml adc_levels --corner tt` in the same session. Each CI run prints its own table
+(`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists every row that is not met yet with
+its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Conversion error, five levels | ≤ 2 LSB | 0 | | | | adc_levels |
 | Captured race winner not the first DONE | 0 | 0 | | | | adc_levels |
 | Latch clock B edges after the race | 0 | 0 | | | | adc_levels |
-| Calibration length | ≤ 64 clocks | 61.7 | | | | cmp_cal, seeds 1 and 2 |
-| Calibrated offset, A moderate and A low-noise | ≤ 1.2 mV | 0.60 worst | | | | cmp_cal, seeds 1 and 2 |
-| Calibrated offset, B moderate | ≤ 1.2 mV | not met | | | | cmp_cal (see pending) |
+| Calibration length | ≤ 64 clocks | 61.7 | 61.7 | 61.7 | 61.7 | cmp_cal |
+| Calibrated offset, worst state and seed | ≤ 1.2 mV | 0.604 | 0.604 | 0.596 | 0.725 | cmp_cal |
+| Spacing between the comparators, worst seed | 14 to 23 mV | 14.95 | 15.36 | 15.93 | **13.89** | cmp_cal |
+| Offset before trim, worst state and seed | reported | 8.34 | 6.92 | 6.92 | 8.07 | cmp_cal |
 | Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.178 | 0.154 | 0.187 | 0.215 | cmp_noise |
 | Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 0.579 | 1.161 | 0.872 | 0.429 | cmp_decide |
-| Trim step, moderate / low-noise | | 1.218 / 1.230 mV | 1.215 / 1.239 mV | 1.179 / 1.162 mV | 1.243 / 1.212 mV | trim_step |
 | Held decision after the latch clock falls | ≥ 0.3 ns | 18.25 | 18.44 | 18.44 | 18.14 | strongarm_hold |
 | Bias start-up, 0.1 µs ramp | ≤ 0.6 µs | 0.358 | 0.494 | 0.512 | 0.271 | bias_start |
 | VREF/R loop phase margin | ≥ 60° | 83.4 | 85.9 | 84.5 | 80.3 | bias_loop |
@@ -44,9 +46,8 @@ run of the CI. The CI log prints the sign-off run's own table (`build/signoff/sa
 | Top-plate switch at 0.9 V | ≤ 1.5 kΩ | 0.362 | 0.933 | 0.644 | 0.243 | tgate_r |
 | Controller bench failures, unknown outputs | 0 | 0, 0 | | | | ctrl_sim |
 
-Empty cells were not run outside the sign-off run. The offset before trim at tt was 4.3 mV worst over two
-seeds in cmp_cal, and the moderate-mode sigma from six seeds in cmp_decide was 2.6 mV. SNDR, the model's
-agreement and the total power are not measured yet.
+Empty cells were not run outside the sign-off run. The spacing at ff_hot misses its limit in two of six
+seeds and stays open. SNDR, the model's agreement and the total power are not measured yet.
 
 ## Tools
 
