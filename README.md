@@ -45,6 +45,8 @@ its reason.
 | Sampler time constant, worst / spread | ≤ 3 / ≤ 0.3 ns | 0.219 / 0.103 | 0.372 / 0.233 | 0.309 / 0.160 | 0.180 / 0.082 | sampler |
 | Top-plate switch at 0.9 V | ≤ 1.5 kΩ | 0.362 | 0.933 | 0.644 | 0.243 | tgate_r |
 | Controller bench failures, unknown outputs | 0 | 0, 0 | | | | ctrl_sim |
+| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.16 / 0.18 | | | | ctrl_flow |
+| Controller routing violations | 0 | 0 | | | | ctrl_flow |
 
 Empty cells were not run outside the sign-off run. The spacing at ff_hot misses its limit in two of six
 seeds and stays open. SNDR, the model's agreement and the total power are not measured yet.
