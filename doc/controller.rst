@@ -253,8 +253,6 @@ in ``build/ctrl/flow`` with slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V
 the routed layout with its extracted parasitics in one session per corner (``flow/sta.tcl``), and
 prints the worst setup and hold slack of the two and the violations left by the detailed router.
 ``flow/constraint.sdc`` holds the 28 MHz clock, a 5% derate on cells and nets, and the port budgets.
-The clock tree is built from buffers of at most 8x drive, because the default 16x buffers put about
-60 uW more into a tree of only 111 sinks.
 The latch clocks are generated clocks on their ports, and ``da``, ``db`` and ``winb`` are timed
 against them. A decision arrives at most 10 ns after its latch clock rises and stays valid at least
 0.3 ns after it falls. The control outputs settle within 5 ns of the falling edge that launches them.

@@ -24,7 +24,4 @@ export SETUP_SLACK_MARGIN     = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 
-# a block this small needs no 16x clock buffers, which the tree builder picks by default
-export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
-
 export NUM_CORES = 2
