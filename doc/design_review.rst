@@ -114,3 +114,9 @@ exist yet or does not pass.
      - adc_sine runs at 7/16 of the sample rate, so its sixteen conversions fall on sixteen evenly spaced
        phases.
      - adc_sine; the known-answer test of the sine fit with a third harmonic.
+
+Status in the clean-clone run of ``.ci/run`` made in the session that built the first cut: the runs named
+for cases 1, 2, 5, 6, 7 and 14 passed at every corner, and the controller testbench cases for 1, 4, 10 and
+13 passed. Case 3 passed in cmp_cal for the calibrated offset at every corner and seed. Cases 8 and 11
+wait for adc_power, which is a make target and not yet measured. Cases 9 and 12 and the model parts of 7
+and 13 wait for the layout and the model.

@@ -66,6 +66,31 @@ Trim DAC recovery after off mode
    recover after it came back on. A hold switch keeps the unit gates on their line while the comparator is
    off.
 
+Controller
+----------
+
+vlnggen library name
+   vlnggen names its library after the first .v file, so SystemVerilog sources gave a file called
+   ``.so``. The make rule copies it to its own name.
+
+Wide d_cosim ports
+   The Verilator shim shifts with an int, so a port over 32 bits breaks. The 78 outputs travel as three
+   26-bit vectors, and make checks their order in the generated header.
+
+Inverted race winner passed every code check
+   The redundancy absorbs the loser's error, so codes stayed right. The testbench model now checks that
+   each step follows the winner.
+
+Decision in front of a carry chain
+   ABC merged R+s and R-s into one adder with the decision as an operand, which left 0.37 ns of setup slack
+   at the slow corner. The two adders sit in a kept submodule, so the decision is a final select again.
+
+Hold race on the kept codes
+   Kept codes and dout were loaded at the edge where their data moved. They are now stored one edge later.
+
+dvalid stuck high in a test state
+   Found by the test-state case of the controller testbench and fixed in the sequencer.
+
 Converter
 ---------
 

@@ -23,16 +23,16 @@ with a 5-bit current trim DAC.
 
 Every figure below comes from the schematics, since no block is drawn yet. The block rows and the
 calibration rows come from the run of `.ci/run` on a clean clone in the session that built this first
-cut (six mismatch seeds a corner for the calibration). The converter rows come from `signoff sim
-signoff/sar_adc.toml adc_levels --corner tt` in the same session. Each CI run prints its own table
+cut (six mismatch seeds a corner for the calibration). The converter rows come from the same run. Each CI run prints its own table
 (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists every row that is not met yet with
 its reason.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
-| Conversion error, five levels | ≤ 2 LSB | 0 | | | | adc_levels |
-| Captured race winner not the first DONE | 0 | 0 | | | | adc_levels |
-| Latch clock B edges after the race | 0 | 0 | | | | adc_levels |
+| Conversion error, five levels | ≤ 2 LSB | 0 | 0 | 0 | 0 | adc_levels |
+| Captured race winner not the first DONE | 0 | 0 | 0 | 0 | 0 | adc_levels |
+| Races won by A / by B | ≥ 1 each | 4 / 1 | 5 / 2 | 5 / 1 | 4 / 1 | adc_levels |
+| Latch clock B edges after the race | 0 | 0 | 0 | 0 | 0 | adc_levels |
 | Calibration length | ≤ 64 clocks | 61.7 | 61.7 | 61.7 | 61.7 | cmp_cal |
 | Calibrated offset, worst state and seed | ≤ 1.2 mV | 0.604 | 0.604 | 0.596 | 0.725 | cmp_cal |
 | Spacing between the comparators, worst seed | 14 to 23 mV | 14.95 | 15.36 | 15.93 | **13.89** | cmp_cal |
@@ -49,7 +49,9 @@ its reason.
 | Controller routing violations | 0 | 0 | | | | ctrl_flow |
 
 Empty cells were not run outside the sign-off run. The spacing at ff_hot misses its limit in two of six
-seeds and stays open. SNDR, the model's agreement and the total power are not measured yet.
+seeds and stays open. SNDR, the model's agreement and the total power are not measured yet. The controller's gate netlist alone
+draws 117 µW at tt over one conversion (two conversions simulated on transistors with 10 fF on each output,
+`make ctrl-gates-run`).
 
 ## Tools
 
