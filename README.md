@@ -31,6 +31,7 @@ its reason.
 |---|---|---|---|---|---|---|
 | Conversion error, five levels | ≤ 2 LSB | 0 | 0 | 0 | 0 | adc_levels |
 | Captured race winner not the first DONE | 0 | 0 | 0 | 0 | 0 | adc_levels |
+| Error against a fitted sine, 16 conversions at 7/16 of the rate, -0.5 dBFS | ≤ 2 LSB | 0.52 | | | | adc_sine |
 | Races won by A / by B | ≥ 1 each | 4 / 1 | 5 / 2 | 5 / 1 | 4 / 1 | adc_levels |
 | Latch clock B edges after the race | 0 | 0 | 0 | 0 | 0 | adc_levels |
 | Calibration length | ≤ 64 clocks | 61.7 | 61.7 | 61.7 | 61.7 | cmp_cal |
