@@ -204,7 +204,7 @@ Liberty) and writes ``build/ctrl/sar_ctrl_gates.spice`` (``flow/gates_spice.py``
 kit's cells that runs with the kit's ``sky130_fd_sc_hd.spice``. Its ports are the inputs and outputs
 in the order of the co-simulation tables above, bits most significant first and named without
 brackets (``test2``, ``code_a4``, ``bit_p21``), followed by ``VDD`` and ``VSS``, to which every cell's
-VPWR, VPB and VGND, VNB are tied. ``make ctrl-gates-run`` simulates it at tt through two conversions
+VPWR, VPB and VGND, VNB are tied. ``make ctrl-gates-run`` simulates it at tt on the cells' transistor netlists, with no extracted wiring, through two conversions
 (``tb/ctrl_gates_tt.sp``) behind a stand-in comparator, with 10 fF on every output. The kit's
 ``spinit`` must be the run's ``.spiceinit``, because without it ngspice spends over 15 minutes
 expanding the netlist.
