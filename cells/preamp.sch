@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {input pair: lvt in weak inversion, gm/id about 25 at 5 ua, tail node stays near 0.3 v at ss_cold with 0.9 v inputs} -40 -520 0 0 0.2 0.2 {}
-T {w*l = 50 um2 keeps the pair below 1.1 mv sigma} -40 -495 0 0 0.2 0.2 {}
+T {w = 50 um: half the top-plate load of a 100 um pair, so 8 lsb of the array reach the inputs as 16 mv; about 1.5 mv sigma} -40 -495 0 0 0.2 0.2 {}
 T {r1: moderate gain about 4 with the trim divider in parallel} 420 -520 0 0 0.2 0.2 {}
 T {r2: switched in for low-noise, gain about 7 at four times the current} 420 -495 0 0 0.2 0.2 {}
 T {w = 0.69 um halves the load mismatch against minimum width} 420 -470 0 0 0.2 0.2 {}
@@ -22,12 +22,12 @@ C {devices/ipin.sym} -300 -250 0 0 {name=p6 lab=mod}
 C {devices/ipin.sym} -300 -220 0 0 {name=p7 lab=ln}
 C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M1 L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -300 0 0 {name=M1 L=0.5 W=50 nf=5 mult=1 ad=7.25 as=8.7 pd=51.45 ps=61.74 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -330 0 1 {name=l1 lab=outn}
 C {devices/lab_pin.sym} -20 -300 0 0 {name=l2 lab=inp}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 -300 0 1 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M2 L=0.5 W=100 nf=10 mult=1 ad=14.5 as=17.4 pd=102.9 ps=123.48 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M2 L=0.5 W=50 nf=5 mult=1 ad=7.25 as=8.7 pd=51.45 ps=61.74 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 220 -330 0 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 lab=tail}
