@@ -27,7 +27,7 @@ save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 top cald
 tran 1n 8.45u
 wrdata sine.txt v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(top) v(caldone) v(ainp) v(ainn)
-rusage cputime
+rusage time
 .endc
 
 .end

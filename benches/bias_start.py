@@ -8,6 +8,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sustrim.loop import settle_time, supply_ready  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
+from deck_cpu import print_cpu  # noqa: E402
+
 # a stuck start-up ends far outside these, so it prints no figure
 PLAUSIBLE = {"ibias": (1.0e-6, 6.0e-6), "iref": (1.2e-6, 4.8e-6)}
 OUTPUTS = {"ibias_a": "i(v.xla_{copy}.vsense)", "ibias_b": "i(v.xlb_{copy}.vsense)",
@@ -53,3 +55,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    print_cpu()

@@ -64,5 +64,6 @@ if step > 5e-9
 end
 tran $&step $&stop 0 $&step
 wrdata bias_start.dat v(vdd) i(vdd) i(vref_fixed) i(v.xla_ramp.vsense) i(v.xlb_ramp.vsense) i(v.xra_ramp.vsense) i(v.xrb_ramp.vsense) v(vcm_ramp) i(v.xla_fixed.vsense) i(v.xlb_fixed.vsense) i(v.xra_fixed.vsense) i(v.xrb_fixed.vsense) v(vcm_fixed)
+rusage time
 .endc
 .end

@@ -37,5 +37,6 @@ else
   echo "tgate_r: closed switch gave no conductance"
 end
 print leak_na
+rusage time
 .endc
 .end
