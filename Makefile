@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff levels clean
+.PHONY: all netlists test pytest signoff levels crossings clean
 all: netlists spice/cdac_array.spice
 
 netlists: $(NETLISTS)
@@ -49,3 +49,7 @@ power: all
 	  echo ".include $(CURDIR)/spice/cdac_array.spice"; \
 	  sed '1d; s#\$$ROOT#$(CURDIR)#g' benches/adc_power.sp; } > build/power/adc_power.sp
 	cd build/power && ngspice -b adc_power.sp | tee adc_power.log
+
+# short block benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.rst
+crossings: all
+	python3 scripts/crossings.py 2

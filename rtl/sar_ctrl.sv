@@ -423,10 +423,17 @@ module sar_ctrl (
 
   assign clk_inv = ~clk;
 
-  sar_ctrl_clock_gate gate_mod  (.clock(clk_inv), .enable(store_mod),  .gated(gclk_mod));
-  sar_ctrl_clock_gate gate_b    (.clock(clk_inv), .enable(store_b),    .gated(gclk_b));
-  sar_ctrl_clock_gate gate_ln   (.clock(clk_inv), .enable(store_ln),   .gated(gclk_ln));
-  sar_ctrl_clock_gate gate_dout (.clock(clk_inv), .enable(store_dout), .gated(gclk_dout));
+  // the gates also pass the clock while the first reset stage is low, so the holding registers see an edge under
+  // reset. A reset that is low from power-up gives Verilator's asynchronous reset no edge, and the trim codes then
+  // kept their power-up zeros with CAL_EN low. The last pulse comes one edge before reset_n rises.
+  logic reset_clocking;
+
+  assign reset_clocking = ~reset_sync[0];
+
+  sar_ctrl_clock_gate gate_mod  (.clock(clk_inv), .enable(store_mod | reset_clocking),  .gated(gclk_mod));
+  sar_ctrl_clock_gate gate_b    (.clock(clk_inv), .enable(store_b | reset_clocking),    .gated(gclk_b));
+  sar_ctrl_clock_gate gate_ln   (.clock(clk_inv), .enable(store_ln | reset_clocking),   .gated(gclk_ln));
+  sar_ctrl_clock_gate gate_dout (.clock(clk_inv), .enable(store_dout | reset_clocking), .gated(gclk_dout));
 
   always_ff @(posedge gclk_mod or negedge reset_n)
     if (!reset_n) ta_mod <= CODE_MID;
