@@ -120,7 +120,12 @@ clocks from reset release, against 64 allowed. After calibration the half cells 
 
 With ``cal_en`` at 0 the codes stay at 16 with the half cells off, and the first sampling starts at
 falling edge 3, two clocks after the synchroniser releases. ``caldone`` rises there as well, so the
-test states are available without calibration.
+test states are available without calibration. The conversions then carry the untrimmed offset of A's
+low-noise state, a few LSB, and the race runs on untrimmed thresholds, which the redundancy covers.
+The first conversion starts before the bias has settled (0.6 µs allowed from the supply), so only the
+conversions from the second one on are specified. ``adc_sine`` runs with ``cal_en`` at 0 and prints the
+offset of its fitted sine as ``offset_lsb``. In a transistor run at tt with the RTL controller and an
+input at the centre of code 512, the first two conversions after reset both read 512.
 
 Test states
 -----------
@@ -148,7 +153,9 @@ Registers
 ---------
 
 The trim codes found by calibration (TA_MOD, TB_MOD, TA_LN) and ``dout`` sit on gated clocks, one
-latch-and-AND clock gate each, and load only when they change. Their data never move at the edge
+latch-and-AND clock gate each, and load only when they change. The gates also pass the clock while the
+first reset stage is low, so these registers take their reset value on a clock edge as well. Verilator
+applies an asynchronous reset only on its falling edge, and a reset held low from power-up has none. Their data never move at the edge
 that loads them: a kept code is stored one edge after its search ends, and R is steady at f10. The
 reset synchroniser, the sequencer, R, the array word, the output codes and the modes are ordinary
 falling-edge registers, and ``top`` is the AND of a falling-edge and a rising-edge register. The gate
