@@ -1,8 +1,6 @@
 adc_levels: five code-centre levels through the whole converter after calibration
 
 .include $ROOT/spice/adc_core.spice
-.include $ROOT/spice/cmp_pair.spice
-.include $ROOT/spice/comparator.spice
 .include $ROOT/spice/sar_ctrl_cosim.spice
 .include converter.inc
 .include converter_cosim.inc

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import bisection_control, decision_delay, level_at, printed_value, worst  # noqa: E402
+from sustrim.netlist import inner, is_flat  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -32,8 +33,6 @@ DECK = """decision time of comparator a after its threshold is found
 .include {header}
 .include {netlist}
 .include {sc_hd}
-.include {root}/spice/comparator.spice
-.include {root}/spice/cmp_pair.spice
 
 vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {{vref}}
@@ -86,12 +85,13 @@ def control_sources():
     return "\n".join(lines)
 
 
-def runs(vdd):
+def runs(vdd, extracted):
     lines = []
     clock = CLOCK.format(vdd=vdd)
     flat = CLOCK.format(vdd=0)
     # a decided 1 when its latch node x fell below y
-    decided = "v(xp.xa.xlatch.y)[length(time)-1] - v(xp.xa.xlatch.x)[length(time)-1]"
+    latch_x, latch_y = inner("xp", "xa.xlatch.x", extracted), inner("xp", "xa.xlatch.y", extracted)
+    decided = f"v({latch_y})[length(time)-1] - v({latch_x})[length(time)-1]"
     for mode, state in STATES.items():
         for name in CONTROLS:
             lines.append(f"alter v{name} dc = {state.get(name, 0) * vdd}")
@@ -121,9 +121,10 @@ def delays(run, mode, vdd):
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
                        sc_hd=STANDARD_CELLS, controls=control_sources(), clock=CLOCK.format(vdd=vdd),
-                       runs=runs(vdd))
+                       runs=runs(vdd, is_flat(netlist.read_text())))
     (run / "cmp_decide.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "cmp_decide.sp"], cwd=run, capture_output=True, text=True)
     (run / "cmp_decide.log").write_text(result.stdout + result.stderr)

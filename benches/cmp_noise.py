@@ -6,6 +6,8 @@
 # mode of the latch's drain nodes p and q has fallen to half the supply, where the cross-coupled pair takes over.
 # The latch's own noise is 4 k T gamma / (gm T) of its input pair over that window, with gm T read off two
 # transients (sustrim.noise.latch_noise), gamma = 1.5 for these short devices, referred through the DC gain.
+# The pair has one ground, so the charge that the latch removes is the pair's ground current over the window
+# less the steady current that flows just before the latch clock rises.
 import os
 import resource
 import subprocess
@@ -18,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from sustrim.decision import crossing_after, printed_value  # noqa: E402
 from sustrim.noise import (charge, combined, integrate_density, latch_noise, read_spectrum, thermal_voltage,  # noqa: E402
                            window_weight)
+from sustrim.netlist import inner, is_flat  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -27,13 +30,11 @@ NEWTON_STEPS = 4
 STEP = 0.2e-3
 CLOCK = "0 {vdd} 1e-9 1e-10 1e-10 1.78e-8 3.57e-8"
 
-# comparator a in low-noise mode built from its leaf cells, as the comparator level joins them, with the latch
-# on its own ground so that its tail current can be read. b is off beside it and its latch stays in reset.
+# comparator a of the pair in low-noise mode, b off beside it with its latch in reset
 DECK = """low-noise comparator noise estimate
 .include {header}
 .include {netlist}
 .include {sc_hd}
-.include {root}/spice/comparator.spice
 
 vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {{vref}}
@@ -53,16 +54,10 @@ cdn inn 0 5.5p
 vclk clk_source 0 pulse({clock})
 xbuf clk_source 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
 
-xpre inp inn pp pn ibias_a mod_a ln_a vdd 0 preamp
-xtrim pp pn code4 code3 code2 code1 code0 half shift_a 0 iref_a mod_a ln_a vdd 0 trim_dac
-vsl latch_vss 0 0
-xlatch clk_a pp pn da da_n done_a vdd latch_vss strongarm
-* wire estimate
-cw_pp pp 0 10f
-* wire estimate
-cw_pn pn 0 10f
-xb inp inn 0 db db_n done_b ibias_b iref_b code4 0 0 0 0 0 0 0 0 0 vdd 0 comparator
-xrace done_a done_b winb vdd 0 race
+vsl pair_vss 0 0
+xp inp inn clk_a 0 mod_a ln_a 0 0 shift_a 0 half 0
++ code4 code3 code2 code1 code0 vdd 0 0 0 0
++ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd pair_vss cmp_pair
 xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
 xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 
@@ -75,6 +70,7 @@ set wr_vecnames
 .end
 """
 
+NETS = {"pp": "xa.pp", "pn": "xa.pn", "tail": "xa.xpre.tail", "p": "xa.xlatch.p", "q": "xa.xlatch.q"}
 CONTROLS = ["mod_a", "ln_a", "shift_a", "half", "code4", "code3", "code2", "code1", "code0"]
 
 
@@ -86,7 +82,7 @@ def control_sources():
     return "\n".join(lines)
 
 
-def runs(vdd):
+def runs(vdd, nets):
     lines = [f"alter vln_a dc = {vdd}"]
     for code in CODES:
         for bit in range(5):
@@ -94,18 +90,21 @@ def runs(vdd):
         name = f"code{code}"
         lines += ["setplot const", f"let {name}_th = 0", f"let {name}_out = 0", f"let {name}_gain = 0"]
         for _ in range(NEWTON_STEPS):
-            lines += [f"alter vd dc = $&{name}_th", "op", f"let {name}_out = v(pp,pn)", "tf v(pp,pn) vd",
+            lines += [f"alter vd dc = $&{name}_th", "op", f"let {name}_out = v({nets['pp']},{nets['pn']})",
+                      f"tf v({nets['pp']},{nets['pn']}) vd",
                       f"let {name}_gain = transfer_function", f"let {name}_th = {name}_th - {name}_out / {name}_gain"]
         lines += [f"alter vd dc = $&{name}_th", "op",
-                  f"let {name}_outp = v(pp)", f"let {name}_outn = v(pn)", f"let {name}_tail = v(xpre.tail)",
+                  f"let {name}_outp = v({nets['pp']})", f"let {name}_outn = v({nets['pn']})",
+                  f"let {name}_tail = v({nets['tail']})",
                   f"print {name}_th {name}_out {name}_gain {name}_outp {name}_outn {name}_tail"]
         if code == CODES[0]:
-            lines += ["noise v(pp,pn) vd dec 40 1k 20g", "setplot previous", "wrdata noise.dat onoise_spectrum",
+            lines += [f"noise v({nets['pp']},{nets['pn']}) vd dec 40 1k 20g", "setplot previous", "wrdata noise.dat onoise_spectrum",
                       "setplot const", f"let code{code}_above = code{code}_th + {STEP}",
                       f"let code{code}_below = code{code}_th - {STEP}"]
             for side in ("above", "below"):
                 lines += [f"alter vd dc = $&code{code}_{side}", "tran 2p 3n",
-                          f"wrdata latch_{side}.dat v(clk_a) v(xlatch.p) v(xlatch.q) v(pp) v(pn) i(vsl)"]
+                          f"wrdata latch_{side}.dat v(clk_a) v({nets['p']}) v({nets['q']}) v({nets['pp']}) "
+                          f"v({nets['pn']}) i(vsl)"]
     return "\n".join(lines)
 
 
@@ -121,19 +120,22 @@ def operating_point(log, code, temp):
     return values, margin
 
 
-def latch_window(run, vdd):
+def latch_window(run, vdd, nets):
     """Integration window and gm T of the latch from the two transients on either side of the threshold."""
     parts = {}
     for side in ("above", "below"):
         waves = Waves.read(run / f"latch_{side}.dat")
         edge = crossing_after(waves, "v(clk_a)", vdd / 2, 0.0)
-        common = [(p + q) / 2 for p, q in zip(waves["v(xlatch.p)"], waves["v(xlatch.q)"])]
+        p, q, pp, pn = (f"v({nets[name]})" for name in ("p", "q", "pp", "pn"))
+        common = [(first + second) / 2 for first, second in zip(waves[p], waves[q])]
         waves.columns["common"] = common
         end = crossing_after(waves, "common", vdd / 2, edge, rising=False)
         swing = vdd - waves.at("common", end)
-        removed = abs(charge(waves.time, waves["i(vsl)"], edge - 0.2e-9, end)) / 2
-        drain = waves.at("v(xlatch.q)", end) - waves.at("v(xlatch.p)", end)
-        latch_input = waves.at("v(pp)", edge) - waves.at("v(pn)", edge)
+        steady = waves.at("i(vsl)", edge - 0.2e-9)
+        waves.columns["latch"] = [current - steady for current in waves["i(vsl)"]]
+        removed = abs(charge(waves.time, waves["latch"], edge - 0.2e-9, end)) / 2
+        drain = waves.at(q, end) - waves.at(p, end)
+        latch_input = waves.at(pp, edge) - waves.at(pn, edge)
         parts[side] = (end - edge, swing, removed, drain, latch_input)
     gain = (parts["above"][3] - parts["below"][3]) / (parts["above"][4] - parts["below"][4])
     window = (parts["above"][0] + parts["below"][0]) / 2
@@ -146,9 +148,11 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       sc_hd=STANDARD_CELLS, controls=control_sources(), clock=CLOCK.format(vdd=vdd),
-                       runs=runs(vdd))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    flat = is_flat(netlist.read_text())
+    nets = {name: inner("xp", path, flat) for name, path in NETS.items()}
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, sc_hd=STANDARD_CELLS,
+                       controls=control_sources(), clock=CLOCK.format(vdd=vdd), runs=runs(vdd, nets))
     (run / "cmp_noise.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "cmp_noise.sp"], cwd=run, capture_output=True, text=True)
     (run / "cmp_noise.log").write_text(result.stdout + result.stderr)
@@ -165,7 +169,7 @@ def main():
         print(f"preamp_out_v = {min(values['outp'], values['outn']):.4f}")
     print(f"tail_v = {nominal['tail']:.4f}")
 
-    window, swing, removed, latch_gain = latch_window(run, vdd)
+    window, swing, removed, latch_gain = latch_window(run, vdd, nets)
     if not latch_gain > 0:
         raise ValueError(f"the latch integrated a differential input with gain {latch_gain:g}")
 

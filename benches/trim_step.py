@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import printed_value  # noqa: E402
+from sustrim.netlist import inner, is_flat  # noqa: E402
 
 NEWTON_STEPS = 4
 
@@ -30,8 +31,6 @@ CONTROLS = ["mod_a", "ln_a", "mod_b", "ln_b", "shift_a", "shift_b", "half_a", "h
 DECK = """trim dac step, range, half step and fixed branches on the comparator pair
 .include {header}
 .include {netlist}
-.include {root}/spice/comparator.spice
-.include {root}/spice/cmp_pair.spice
 
 vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {{vref}}
@@ -76,9 +75,9 @@ def levels_of(low_noise, code, half, shift):
     return levels
 
 
-def newton(label, side):
+def newton(label, side, flat):
     """Control lines that solve for the input at which one comparator's preamplifier output is balanced."""
-    out = f"v(xp.x{side}.pp,xp.x{side}.pn)"
+    out = f"v({inner('xp', f'x{side}.pp', flat)},{inner('xp', f'x{side}.pn', flat)})"
     name = f"{label}_{side}"
     lines = ["setplot const", f"let {name}_th = 0", f"let {name}_out = 0", f"let {name}_gain = 0"]
     for _ in range(NEWTON_STEPS):
@@ -89,15 +88,15 @@ def newton(label, side):
     return lines
 
 
-def runs(vdd):
+def runs(vdd, flat):
     # the control sources are altered in place, since a reset re-reads the whole netlist
     lines = []
     for label, low_noise, code, half, shift in CASES:
         for name, level in levels_of(low_noise, code, half, shift).items():
             lines.append(f"alter v{name} dc = {level * vdd}")
-        lines += newton(label, "a")
+        lines += newton(label, "a", flat)
         if label.startswith("mod_c16"):
-            lines += newton(label, "b")
+            lines += newton(label, "b", flat)
     return "\n".join(lines)
 
 
@@ -114,8 +113,10 @@ def threshold(log, label, side):
 
 def main():
     run = Path(os.environ["SIGNOFF_DIR"])
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       controls=control_sources(), runs=runs(float(os.environ["SIGNOFF_VDD"])))
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    flat = is_flat(netlist.read_text())
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
+                       controls=control_sources(), runs=runs(float(os.environ["SIGNOFF_VDD"]), flat))
     (run / "trim_step.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "trim_step.sp"], cwd=run, capture_output=True, text=True)
     (run / "trim_step.log").write_text(result.stdout + result.stderr)
