@@ -106,9 +106,21 @@ Comparator B calibrated off target
    its threshold in the first comparisons can be off by a few millivolts, which the redundancy covers.
 
 Spacing under 14 mV at ff_hot
-   The calibrated spacing between A and B fell to 13.89 and 13.90 mV in two ff_hot seeds of the
-   clean-clone run of this session. The cause is not traced yet and the row stays open (see the attempt
-   record for the spacing).
+   The calibrated spacing between A and B fell to 13.89 and 13.90 mV in two ff_hot seeds. The cause is the
+   top-plate attenuation. An AC run of the top-plate capacitance on the schematic at tt gave 6.70 pF a side,
+   of which the array's units were 5.58 pF, so the 8 LSB between the calibration targets reached the
+   comparators as 0.83 of 18.75 mV. The two preamplifiers' 100 um input pairs in moderate mode were 0.65 pF of
+   the 1.12 pF parasitic, the array's top-plate wire estimate 0.45 pF. At ff_hot the MIM units are 4.41 pF, so
+   the attenuation falls further. The input pairs are now 50 um wide, which gives 0.873 at tt and 0.844 at
+   ff_hot in the same run (about 16.4 and 15.8 mV for 8 LSB), and the noise estimate stays at 0.22 mV.
+
+Trim codes at zero with CAL_EN low
+   With CAL_EN low every conversion read about 10 LSB high. A transistor run at tt with the RTL controller
+   showed the trim codes at 0, not 16, so A's low-noise threshold sat at the bottom of the trim range. The
+   holding registers have an asynchronous reset on their own gated clocks, and Verilator applies such a reset
+   only on a falling edge, which a reset held low from power-up never gives. Icarus takes the power-up x to 0
+   as an edge, so its testbench did not see it. The clock gates now also pass the clock while the first reset
+   stage is low, and the same run reads 512 and 512 for an input at the centre of code 512.
 
 Race measurement
    The first adc_levels run at tt counted 19 of 30 races as captured by the wrong comparator. All of them
