@@ -48,6 +48,10 @@ xla da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
 xlb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
 xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 
+* gear integration: with the trapezoidal rule the step collapsed at a latch clock's falling edge at ss, 1.98 v
+* and -20 c, on the drain of b's low-noise tail unit
+.option method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
