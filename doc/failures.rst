@@ -122,6 +122,11 @@ Trim codes at zero with CAL_EN low
    as an edge, so its testbench did not see it. The clock gates now also pass the clock while the first reset
    stage is low, and the same run reads 512 and 512 for an input at the centre of code 512.
 
+Latch hold bench at two crossings
+   The first crossings run stopped strongarm_hold at ss, 1.98 V, -20 C and at ff with the passives high,
+   with the time step collapsing at a falling latch clock on the drain of B's low-noise tail unit. The bench
+   now uses gear integration and gives 18.1 to 18.5 ns at every crossing and 18.2 ns at tt, as before.
+
 Race measurement
    The first adc_levels run at tt counted 19 of 30 races as captured by the wrong comparator. All of them
    were near-ties, with DONE edges 4 to 8 ps apart, which the arbiter gives to A by design. The

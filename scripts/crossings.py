@@ -21,7 +21,7 @@ CORNERS = {
 
 
 def run(cores):
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", str(cores), "--out", str(OUT)]
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", str(cores), "--out", str(OUT.relative_to(ROOT))]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "sim.log").write_text(result.stdout + result.stderr)
     return command, result
@@ -71,7 +71,8 @@ def document(command, result):
         "The sign-off corners take slow with cold and hot at the low supply and fast with hot at the high supply.",
         "The short benches of each block are also run once, outside CI, at the crossings of the specification's",
         "ranges that those corners leave out. The table below is written by ``make crossings``",
-        "(scripts/crossings.py), from schematics, with the command:",
+        "(scripts/crossings.py), from schematics, with the command below. The converter's own benches",
+        "(cmp_cal, adc_levels, adc_sine, adc_power) are not run at the crossings.",
         "",
         "::",
         "",
