@@ -27,3 +27,19 @@ def ramp_threshold(levels, decisions):
         raise ValueError("the last decision is 0: the threshold lies above the ramp")
     last_zero = max(index for index, decision in enumerate(decisions) if decision == 0)
     return 0.5 * (levels[last_zero] + levels[last_zero + 1])
+
+
+def change_in_lsb(steady, after, vref, attenuation, bits=10):
+    """A threshold change on the top plates in LSB at the converter input, signed as after minus steady.
+
+    One LSB at the input is 2 VREF / 2^bits, and the array passes `attenuation` of it to the top plates.
+    """
+    for value, name in ((steady, "steady threshold"), (after, "threshold after"), (vref, "VREF"),
+                        (attenuation, "attenuation")):
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"{name} {value!r} is not a finite number")
+    if not vref > 0:
+        raise ValueError(f"VREF {vref:g} V is not positive")
+    if not 0 < attenuation <= 1:
+        raise ValueError(f"attenuation {attenuation:g} must lie above 0 and at most 1")
+    return (after - steady) / (2 * vref / 2**bits * attenuation)

@@ -1,6 +1,6 @@
 import pytest
 
-from sustrim.threshold import ramp_threshold
+from sustrim.threshold import change_in_lsb, ramp_threshold
 
 
 def test_midpoint_of_the_turn():
@@ -41,3 +41,13 @@ def test_garbled_input_fails():
         ramp_threshold([0.0, 1.0], [0, 1, 1])
     with pytest.raises(ValueError, match="finite"):
         ramp_threshold([0.0, float("inf")], [0, 1])
+
+
+def test_change_in_lsb_known_and_signed():
+    lsb = 2 * 1.2 / 1024
+    assert change_in_lsb(0.0, lsb, 1.2, 1.0) == pytest.approx(1.0)
+    assert change_in_lsb(0.010, 0.010 - 0.8 * lsb, 1.2, 0.8) == pytest.approx(-1.0)
+    with pytest.raises(ValueError, match="attenuation"):
+        change_in_lsb(0.0, lsb, 1.2, 0.0)
+    with pytest.raises(ValueError, match="not a finite number"):
+        change_in_lsb(float("nan"), lsb, 1.2, 0.8)

@@ -1,0 +1,146 @@
+#!/usr/bin/env python3
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from sustrim.decision import bisection_control, printed_value  # noqa: E402
+from sustrim.sequence import CODE_CONTROLS, LATCH_CONTROLS, MODE_CONTROLS, conversion, pwl  # noqa: E402
+from sustrim.threshold import change_in_lsb  # noqa: E402
+
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# calibrated codes that differ in every bit, so that A's trim switches all move at f4 and f10
+TA_MOD, TA_LN, TB_MOD = 15, 16, 16
+
+# a conservative top-plate attenuation: 5.53 pF of array on each plate against at most 1.4 pF of top wiring
+# and comparator inputs
+ATTENUATION = 0.8
+
+STEADY_SEARCH = (-0.025, 0.025, 14)
+AFTER_SEARCH = (-0.008, 0.008, 12)
+DECIDE_NS = 5
+MAX_STEP = "0.5n"
+
+DECK = """race_threshold: thresholds of both comparators in the first race after a conversion, and steady
+.include {header}
+.include {netlist}
+.include {sc_hd}
+.include {root}/spice/comparator.spice
+.include {root}/spice/cmp_pair.spice
+
+vdd vdd 0 {{vdd}}
+vref_source vref_source 0 {{vref}}
+rref vref_source vref 10
+xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
+cvcm vcm 0 2p
+
+* top plates: a floating differential source about 0.9 v behind 1 kohm, with the array's 5.5 pf on each side;
+* voff holds the steady threshold while vd searches around it
+vcm cm 0 0.9
+rcmp sp cm 1meg
+rcmn sn cm 1meg
+vd sp mid dc 0
+voff mid sn dc 0
+rsp sp inp 1k
+rsn sn inn 1k
+cdp inp 0 5.5p
+cdn inn 0 5.5p
+
+* controls through the core's own buffers
+{controls}
+
+xp inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
++ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
++ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
+
+* the controller's input buffers as loads
+xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
+xldb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
+xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xp.xa.xlatch.x xp.xa.xlatch.y xp.xb.xlatch.x xp.xb.xlatch.y xp.xa.xtrim.vu xp.xb.xtrim.vu
++ mod_a ln_a mod_b latch_a latch_b
+{runs}
+.endc
+.end
+"""
+
+
+def control_sources(vdd):
+    steps, measured = conversion(TA_MOD, TA_LN, TB_MOD)
+    lines = []
+    for name in MODE_CONTROLS + CODE_CONTROLS + LATCH_CONTROLS:
+        cell = "sky130_fd_sc_hd__clkbuf_4" if name in LATCH_CONTROLS else "sky130_fd_sc_hd__buf_1"
+        lines += [f"v{name} {name}_source 0 {pwl(steps[name], vdd)}",
+                  f"r{name} {name}_source {name}_drive 200",
+                  f"x{name} {name}_drive 0 0 vdd vdd {name} {cell}"]
+    return "\n".join(lines), measured
+
+
+def runs(measured):
+    steady = f"tran 20p {measured - 14 * 35.714e-9 + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
+    after = f"tran 20p {measured + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
+    lines = []
+    for side in "ab":
+        decided = (f"v(xp.x{side}.xlatch.y)[length(time)-1] - v(xp.x{side}.xlatch.x)[length(time)-1]")
+        low, high, steps = STEADY_SEARCH
+        lines += ["alter voff dc = 0", bisection_control("vd", low, high, steps, steady, decided),
+                  "setplot const", f"let {side}_steady = vd_threshold", f"print {side}_steady"]
+        low, high, steps = AFTER_SEARCH
+        lines += [f"alter voff dc = $&{side}_steady", bisection_control("vd", low, high, steps, after, decided),
+                  "setplot const", f"let {side}_search = vd_threshold", f"let {side}_span = vd_span",
+                  f"let {side}_after = {side}_steady + vd_threshold", f"print {side}_search {side}_span {side}_after"]
+
+    # one more run at b's threshold after the conversion, for the trim lines' trace
+    lines += ["alter voff dc = $&b_after", "alter vd dc = 0", after,
+              "wrdata race_trace.dat v(xp.xa.xtrim.vu) v(xp.xb.xtrim.vu) v(mod_a) v(ln_a) v(mod_b) v(latch_a) v(latch_b)",
+              "meas tran a_line_steady find v(xp.xa.xtrim.vu) at=1n",
+              "meas tran b_line_steady find v(xp.xb.xtrim.vu) at=1n",
+              f"meas tran a_line_after find v(xp.xa.xtrim.vu) at={measured:.6g}",
+              f"meas tran b_line_after find v(xp.xb.xtrim.vu) at={measured:.6g}"]
+    return "\n".join(lines)
+
+
+def main():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vref = float(os.environ["SIGNOFF_VREF"])
+    controls, measured = control_sources(vdd)
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
+                       sc_hd=STANDARD_CELLS, controls=controls, runs=runs(measured))
+    (run / "race_threshold.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "race_threshold.sp"], cwd=run, capture_output=True, text=True)
+    (run / "race_threshold.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "error" in (result.stdout + result.stderr).lower():
+        print("ngspice failed, see race_threshold.log", file=sys.stderr)
+        return 1
+
+    log = result.stdout
+    low, high, _ = AFTER_SEARCH
+    for side in "ab":
+        steady = printed_value(log, f"{side}_steady")
+        search, span = printed_value(log, f"{side}_search"), printed_value(log, f"{side}_span")
+        if not low + span < search < high - span:
+            raise ValueError(f"{side}: the threshold after the conversion lies beyond {high * 1e3:g} mV of the steady one")
+        after = printed_value(log, f"{side}_after")
+        print(f"{side}_steady_mv = {steady * 1e3:.4f}")
+        print(f"{side}_after_mv = {after * 1e3:.4f}")
+        print(f"{side}_change_mv = {(after - steady) * 1e3:.4f}")
+        print(f"{side}_change_lsb = {abs(change_in_lsb(steady, after, vref, ATTENUATION)):.4f}")
+        line = printed_value(log, f"{side}_line_after") - printed_value(log, f"{side}_line_steady")
+        print(f"{side}_trim_line_mv = {line * 1e3:.4f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
