@@ -4,7 +4,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff levels clean
+.PHONY: all netlists test pytest signoff levels power clean
 all: netlists spice/cdac_array.spice
 
 netlists: $(NETLISTS)
@@ -37,15 +37,6 @@ clean:
 levels: all
 	signoff sim signoff/sar_adc.toml adc_levels --corner tt
 
-# one conversion with the controller's gate netlist on transistors at tt, longer than the sign-off run allows;
-# the leaf netlists keep their subcircuit lines, which xschem comments out in its top cell
+# a steady conversion of the converter core with the controller's gate netlist, all on transistors, at tt
 power: all
-	mkdir -p build/power
-	{ echo "adc_power at tt"; \
-	  echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt"; \
-	  echo ".param vdd=1.8 vref=1.2"; echo ".temp 27"; \
-	  echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"; \
-	  for cell in $(NETLISTS); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$cell; done; \
-	  echo ".include $(CURDIR)/spice/cdac_array.spice"; \
-	  sed '1d; s#\$$ROOT#$(CURDIR)#g' benches/adc_power.sp; } > build/power/adc_power.sp
-	cd build/power && ngspice -b adc_power.sp | tee adc_power.log
+	signoff sim signoff/sar_adc.toml adc_power --corner tt
