@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import bisection_control, printed_value  # noqa: E402
-from sustrim.sequence import CODE_CONTROLS, LATCH_CONTROLS, MODE_CONTROLS, conversion, pwl  # noqa: E402
+from sustrim.sequence import (CODE_CONTROLS, LATCH_CONTROLS, MODE_CONTROLS, PERIOD, conversion, pwl,  # noqa: E402
+                              step_marks)
 from sustrim.threshold import change_in_lsb  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -21,8 +22,8 @@ TA_MOD, TA_LN, TB_MOD = 15, 16, 16
 # and comparator inputs
 ATTENUATION = 0.8
 
-STEADY_SEARCH = (-0.025, 0.025, 14)
-AFTER_SEARCH = (-0.008, 0.008, 12)
+STEADY_SEARCH = (-0.025, 0.025, 13)
+AFTER_SEARCH = (-0.004, 0.004, 11)
 DECIDE_NS = 5
 MAX_STEP = "0.5n"
 
@@ -83,11 +84,17 @@ def control_sources(vdd):
         lines += [f"v{name} {name}_source 0 {pwl(steps[name], vdd)}",
                   f"r{name} {name}_source {name}_drive 200",
                   f"x{name} {name}_drive 0 0 vdd vdd {name} {cell}"]
+
+    # a source on a node of its own, whose corners hold the time step to 20 ps through the two measured
+    # decisions: with the 0.5 ns step alone the latches at ss_cold regenerated from stale inputs and decided
+    # out of order
+    first = measured - 14 * PERIOD
+    lines += [f"vmarks marks 0 {step_marks([first, measured], after=2e-9, spacing=20e-12)}", "rmarks marks 0 1meg"]
     return "\n".join(lines), measured
 
 
 def runs(measured):
-    steady = f"tran 20p {measured - 14 * 35.714e-9 + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
+    steady = f"tran 20p {measured - 14 * PERIOD + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
     after = f"tran 20p {measured + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
     lines = []
     for side in "ab":

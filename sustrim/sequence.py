@@ -81,3 +81,21 @@ def pwl(steps, high, edge=EDGE):
             raise ValueError(f"the step at {moment!r} s comes before the previous one has finished")
         points += [(moment, points[-1][1]), (moment + edge, level * high)]
     return "pwl(" + " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points) + ")"
+
+
+def step_marks(edges, before=50e-12, after=1.5e-9, spacing=10e-12):
+    """An ngspice pwl() source whose corners fall every `spacing` seconds around each edge.
+
+    Every corner is a breakpoint, so the simulator cannot step across the moments that follow a latch clock edge.
+    """
+    if not spacing > 0 or not after > 0 or before < 0:
+        raise ValueError("the marks need a positive spacing and span")
+    count = int(round((before + after) / spacing))
+    points, last = [(0.0, 0.0)], 0.0
+    for edge in sorted(edges):
+        if not edge - before > last:
+            raise ValueError(f"the marks around {edge!r} s overlap the ones before")
+        for index in range(count + 1):
+            last = edge - before + index * spacing
+            points.append((last, 1e-3 * (index % 2)))
+    return "pwl(" + " ".join(f"{moment:.9g} {value:g}" for moment, value in points) + ")"

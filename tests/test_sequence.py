@@ -1,6 +1,6 @@
 import pytest
 
-from sustrim.sequence import PERIOD, REGISTER_DELAY, conversion, pwl
+from sustrim.sequence import PERIOD, REGISTER_DELAY, conversion, pwl, step_marks
 
 
 def level_at(steps, moment):
@@ -51,3 +51,14 @@ def test_pwl_ramps_and_rejects_bad_steps():
         pwl([(0.0, 0), (1e-9, 1), (1.05e-9, 0)], 1.8)
     with pytest.raises(ValueError, match="not 0 or 1"):
         pwl([(0.0, 0), (1e-9, 2)], 1.8)
+
+
+def test_step_marks_around_each_edge():
+    text = step_marks([1e-9, 5e-9], before=20e-12, after=40e-12, spacing=10e-12)
+    numbers = [float(word) for word in text[4:-1].split()]
+    times = numbers[0::2]
+    assert times == pytest.approx([0, 0.98e-9, 0.99e-9, 1e-9, 1.01e-9, 1.02e-9, 1.03e-9, 1.04e-9,
+                                   4.98e-9, 4.99e-9, 5e-9, 5.01e-9, 5.02e-9, 5.03e-9, 5.04e-9])
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    with pytest.raises(ValueError, match="overlap"):
+        step_marks([1e-9, 1.2e-9], before=0.5e-9, after=0.5e-9)
