@@ -1,89 +1,109 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sustrim.threshold import ramp_threshold  # noqa: E402
+from sustrim.calibration import attenuation, calibration_figures  # noqa: E402
+from sustrim.threshold import search_threshold  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
+# timing of the deck
 PERIOD = 35.714e-9
+FIRST = 64.5 * PERIOD
+DECISIONS = 8
+SPAN = DECISIONS + 2
+AHEAD = 1e-9
 
-# test state: name, latch clock, held decision, trimmed
+# test state: name, latch clock, held decision, widest gap or overlap left by its search
 STATES = {
-    1: ("a_mod", "v(clk_a)", "v(da_raw)", True),
-    2: ("b_mod", "v(clk_b)", "v(db_raw)", True),
-    3: ("a_ln", "v(clk_a)", "v(da_raw)", True),
-    4: ("a_mod_untrimmed", "v(clk_a)", "v(da_raw)", False),
-    5: ("b_mod_untrimmed", "v(clk_b)", "v(db_raw)", False),
-    6: ("a_ln_untrimmed", "v(clk_a)", "v(da_raw)", False),
+    1: ("a_mod", "v(xcore.clk_a)", "v(da)", 40e-6),
+    2: ("b_mod", "v(xcore.clk_b)", "v(db)", 40e-6),
+    3: ("a_ln", "v(xcore.clk_a)", "v(da)", 40e-6),
+    4: ("a_mod_untrimmed", "v(xcore.clk_a)", "v(da)", 400e-6),
+    5: ("b_mod_untrimmed", "v(xcore.clk_b)", "v(db)", 400e-6),
+    6: ("a_ln_untrimmed", "v(xcore.clk_a)", "v(da)", 400e-6),
 }
 
 
 def differential(waves, time):
-    return waves.at("v(topn)", time) - waves.at("v(topp)", time)
+    return waves.at("v(xcore.topn)", time) - waves.at("v(xcore.topp)", time)
 
 
-def state_threshold(waves, state, clock, decision, half):
-    """Threshold and reference level of one test state, both at the comparator inputs."""
-    reference, levels, decisions = [], [], []
-    for edge in waves.crossings(clock, half):
-        marker = round(waves.at("v(phase)", edge))
-        if marker == 10 + state:
-            reference.append(differential(waves, edge))
-        elif marker == state:
-            levels.append(differential(waves, edge))
-            decisions.append(int(waves.at(decision, edge + 0.45 * PERIOD) > half))
-    if not reference:
-        raise ValueError(f"state {state} has no reference decision: the test state did not start in time")
-    if len(levels) < 10:
-        raise ValueError(f"state {state} has only {len(levels)} decisions on its ramp")
-    return ramp_threshold(levels, decisions), reference[-1]
+def state_search(waves, state, half):
+    """Levels and decisions of one state's search, each level read just ahead of its latch edge."""
+    _, clock, decision, _ = STATES[state]
+    start = FIRST + (state - 1) * SPAN * PERIOD
+    edges = [edge for edge in waves.crossings(clock, half) if start < edge < start + SPAN * PERIOD]
+    if len(edges) != DECISIONS:
+        raise ValueError(f"{len(edges)} latch edges in its window, not {DECISIONS}")
+    if abs(edges[0] - start - 2.5 * PERIOD) > 0.25 * PERIOD:
+        raise ValueError(f"first latch edge {(edges[0] - start) / PERIOD:.2f} clocks into its window, not 2.5")
+    levels = [differential(waves, edge - AHEAD) for edge in edges]
+    decisions = [int(waves.at(decision, edge + 0.45 * PERIOD) > half) for edge in edges]
+    return start, levels, decisions
 
 
 def code(waves, prefix, time, half):
     return sum(int(waves.at(f"v({prefix}{bit})", time) > half) << bit for bit in range(5))
 
 
+def analysis_seconds(log):
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
+    if not found:
+        raise ValueError("the log gives no analysis time")
+    return float(found[-1])
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     half = float(os.environ["SIGNOFF_VDD"]) / 2
+    eight_lsb = 8 * 2 * float(os.environ["SIGNOFF_VREF"]) / 1024
     waves = Waves.read(folder / "cal.txt")
+    failures = []
 
     released = waves.crossings("v(rst_n)", half)
     done = waves.crossings("v(caldone)", half)
-    if not released or not done:
-        raise SystemExit("reset was never released or caldone never rose")
-    print(f"cal_clocks = {(done[0] - released[0]) / PERIOD:.2f}")
+    if released and done:
+        print(f"cal_clocks = {(done[0] - released[0]) / PERIOD:.2f}")
+    else:
+        failures.append("reset was never released or caldone never rose")
 
-    # a state without a threshold prints no figure of its own, so the rows that need it fail
-    thresholds, residuals, missing = {}, {}, []
-    for state, (name, clock, decision, _) in STATES.items():
+    # a state whose search fails prints no figure of its own, so the rows that need it fail
+    thresholds, references, moves = {}, {}, {}
+    for state, (name, _, _, resolution) in STATES.items():
         try:
-            threshold, reference = state_threshold(waves, state, clock, decision, half)
+            start, levels, decisions = state_search(waves, state, half)
+            thresholds[name] = search_threshold(levels, decisions, resolution)
         except ValueError as error:
-            missing.append(f"{name}: {error}")
+            failures.append(f"state {state} ({name}): {error}")
             continue
-        thresholds[state], residuals[state] = threshold, threshold - reference
-        print(f"offset_{name}_mv = {1e3 * residuals[state]:.4f}")
+        references[name] = levels[0]
+        moves[name] = levels[0] - differential(waves, start + 2 * PERIOD - AHEAD)
 
-    if all(state in residuals for state in (1, 2, 3)):
-        print(f"offset_after_mv = {1e3 * max(abs(residuals[state]) for state in (1, 2, 3)):.4f}")
-    if all(state in residuals for state in (4, 5, 6)):
-        print(f"offset_before_mv = {1e3 * max(abs(residuals[state]) for state in (4, 5, 6)):.4f}")
-    if 1 in thresholds and 2 in thresholds:
-        print(f"shift_mv = {1e3 * (thresholds[1] - thresholds[2]):.4f}")
+    figures = calibration_figures(thresholds, references)
+    for name, value in figures.items():
+        print(f"{name}_mv = {1e3 * value:.4f}")
+    if "a_mod" in moves and "b_mod" in moves:
+        print(f"attenuation = {attenuation(moves['a_mod'], moves['b_mod'], eight_lsb):.4f}")
 
-    # the codes in use while their own trimmed state was measured
-    phase = waves["v(phase)"]
-    for state, name, prefix in ((1, "a_mod", "ca"), (2, "b_mod", "cb"), (3, "a_ln", "ca")):
-        start = next((time for time, value in zip(waves.time, phase) if round(value) == 10 + state), None)
-        if start is not None:
-            print(f"code_{name} = {code(waves, prefix, start, half)}")
-    for line in missing:
-        print(f"no threshold for {line}", file=sys.stderr)
+    # codes in use during the trimmed states
+    for state, name, prefix in ((1, "a_mod", "code_a"), (2, "b_mod", "code_b"), (3, "a_ln", "code_a")):
+        middle = FIRST + (state - 0.5) * SPAN * PERIOD
+        if waves.time[0] <= middle <= waves.time[-1]:
+            print(f"code_{name} = {code(waves, prefix, middle, half)}")
+
+    try:
+        print(f"cpu_s = {analysis_seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
+    except (OSError, ValueError) as error:
+        failures.append(f"no CPU time: {error}")
+
+    for line in failures:
+        print(line, file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
