@@ -36,13 +36,13 @@ bclear clear 0 v = v(state) < 0.5 || (v(state) < 6.5 && v(place) < 2) ? 1 : 0
 bdecision decision 0 v = abs(v(state) - 2) < 0.1 || abs(v(state) - 5) < 0.1 ? v(db) : v(da)
 
 * bisection of the injected level: after decision k the level moves by 2^-(k+1) of the interval's
-* half-width, down after a 1 and up after a 0, in a pulse just after the falling edge that reads the
-* decision, where the latch reset already keeps the time steps short; the pulse ends 14 ns ahead of
+* half-width, down after a 1 and up after a 0. The update pulse shares its first corners with the
+* falling clock edge that reads the decision, so that it adds few time steps, and ends 16 ns ahead of
 * the next latch edge
-vtick tick 0 pulse(0 1 {first + 3*period + 0.5n} 1n 1n 1n {period})
+vtick tick 0 pulse(0 1 {first + 3*period} 100p 100p 1.8n {period})
 bsearch 0 level i = 1m * v(tick) * v(update) * (v(decision) > {vdd/2} ? -1 : 1) * pow(0.5, v(index) + 1)
 bhold level 0 i = 1m * v(clear) * v(level)
-clevel level 0 2p
+clevel level 0 1.9p
 rlevel level 0 1T
 
 * differential injection through small coupling capacitors onto the floating top plates
