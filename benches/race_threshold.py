@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import bisection_control, printed_value  # noqa: E402
+from sustrim.netlist import inner, is_flat  # noqa: E402
 from sustrim.sequence import (CODE_CONTROLS, LATCH_CONTROLS, MODE_CONTROLS, PERIOD, conversion, pwl,  # noqa: E402
                               step_marks)
 from sustrim.threshold import change_in_lsb  # noqa: E402
@@ -31,8 +32,6 @@ DECK = """race_threshold: thresholds of both comparators in the first race after
 .include {header}
 .include {netlist}
 .include {sc_hd}
-.include {root}/spice/comparator.spice
-.include {root}/spice/cmp_pair.spice
 
 vdd vdd 0 {{vdd}}
 vref_source vref_source 0 {{vref}}
@@ -68,8 +67,7 @@ xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xp.xa.xlatch.x xp.xa.xlatch.y xp.xb.xlatch.x xp.xb.xlatch.y xp.xa.xtrim.vu xp.xb.xtrim.vu
-+ mod_a ln_a mod_b latch_a latch_b
+save {saved}
 {runs}
 .endc
 .end
@@ -93,12 +91,18 @@ def control_sources(vdd):
     return "\n".join(lines), measured
 
 
-def runs(measured):
+def nets(flat):
+    """The latch outputs and trim lines of both comparators, named for a schematic or a flat extraction."""
+    return {f"{side}_{net}": inner("xp", f"x{side}.{path}", flat)
+            for side in "ab" for net, path in (("x", "xlatch.x"), ("y", "xlatch.y"), ("vu", "xtrim.vu"))}
+
+
+def runs(measured, net):
     steady = f"tran 20p {measured - 14 * PERIOD + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
     after = f"tran 20p {measured + DECIDE_NS * 1e-9:.6g} 0 {MAX_STEP}"
     lines = []
     for side in "ab":
-        decided = (f"v(xp.x{side}.xlatch.y)[length(time)-1] - v(xp.x{side}.xlatch.x)[length(time)-1]")
+        decided = f"v({net[side + '_y']})[length(time)-1] - v({net[side + '_x']})[length(time)-1]"
         low, high, steps = STEADY_SEARCH
         lines += ["alter voff dc = 0", bisection_control("vd", low, high, steps, steady, decided),
                   "setplot const", f"let {side}_steady = vd_threshold", f"print {side}_steady"]
@@ -109,11 +113,11 @@ def runs(measured):
 
     # one more run at b's threshold after the conversion, for the trim lines' trace
     lines += ["alter voff dc = $&b_after", "alter vd dc = 0", after,
-              "wrdata race_trace.dat v(xp.xa.xtrim.vu) v(xp.xb.xtrim.vu) v(mod_a) v(ln_a) v(mod_b) v(latch_a) v(latch_b)",
-              "meas tran a_line_steady find v(xp.xa.xtrim.vu) at=1n",
-              "meas tran b_line_steady find v(xp.xb.xtrim.vu) at=1n",
-              f"meas tran a_line_after find v(xp.xa.xtrim.vu) at={measured:.6g}",
-              f"meas tran b_line_after find v(xp.xb.xtrim.vu) at={measured:.6g}"]
+              f"wrdata race_trace.dat v({net['a_vu']}) v({net['b_vu']}) v(mod_a) v(ln_a) v(mod_b) v(latch_a) v(latch_b)",
+              f"meas tran a_line_steady find v({net['a_vu']}) at=1n",
+              f"meas tran b_line_steady find v({net['b_vu']}) at=1n",
+              f"meas tran a_line_after find v({net['a_vu']}) at={measured:.6g}",
+              f"meas tran b_line_after find v({net['b_vu']}) at={measured:.6g}"]
     return "\n".join(lines)
 
 
@@ -122,8 +126,10 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
     controls, measured = control_sources(vdd)
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], root=ROOT,
-                       sc_hd=STANDARD_CELLS, controls=controls, runs=runs(measured))
+    net = nets(is_flat(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
+    saved = " ".join(net.values()) + "\n+ mod_a ln_a mod_b latch_a latch_b"
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+                       sc_hd=STANDARD_CELLS, controls=controls, saved=saved, runs=runs(measured, net))
     (run / "race_threshold.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "race_threshold.sp"], cwd=run, capture_output=True, text=True)
     (run / "race_threshold.log").write_text(result.stdout + result.stderr)
