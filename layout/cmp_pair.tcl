@@ -1,0 +1,863 @@
+# Magic Tcl script that draws the comparator pair cmp_pair (comparator A, comparator B, race arbiter).
+#
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cmp_pair.tcl
+#
+# run from the project root (make layout). It writes build/layout/cmp_pair.gds.
+#
+# Every device comes from the kit's own generator (magic::gencell with the sky130 device procedures), with
+# the sizes read from the leaf netlists that xschem writes (build/xschem/CELL.spice) and the hierarchy of
+# spice/cmp_pair.spice and spice/comparator.spice. The script places the devices of this pair in rows that
+# it lists itself and wires them on dedicated tracks:
+#
+#   * each row of devices has a channel below it (gates, bottom ends of resistors, the row's tap) and a
+#     channel above it (sources and drains, top ends of resistors); a terminal reaches its net's metal2 track
+#     through a vertical metal1 stub and a via1;
+#   * a net found in several channels, and every port, has its own vertical metal3 trunk that joins its
+#     tracks through via2; ports run to the edge of the block and are labelled there;
+#   * VDD and VSS have wide trunks at both sides of the block and a wide track in every channel that needs
+#     them; every row has its own substrate or well tap strip, so the whole pair has one VSS.
+#
+# Matching: the preamplifier input pairs of A and B are one cross-quad array of two rows, the trim DAC current
+# units of A and B one checkerboard array with point symmetry and dummies at the ends of every row, and the
+# preamplifier (and trim) resistors one row that is mirror-symmetric about the centre of the block, with
+# dummies at its ends. inp and inn have mirror-image tracks and trunks.
+
+set root [pwd]
+if {[info exists ::env(LAYOUT_OUT)]} { set out $::env(LAYOUT_OUT) } else { set out $root/build/layout }
+file mkdir $out/cells
+set celldir $out/cells
+foreach old [glob -nocomplain $celldir/*.mag] { file delete $old }
+
+units internal
+snap internal
+drc off
+
+# ---------------------------------------------------------------------------------------------------------
+# sizes in internal units: 1 = 0.005 um
+proc u {x} { return [expr {int(round($x * 200.0))}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box values $x0 $y0 $x1 $y1
+    paint $layer
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# netlists: the leaf cells from xschem, the comparator and the pair as written by hand
+
+proc read_spice {path} {
+    global subckt
+    set f [open $path]
+    set text [read $f]
+    close $f
+    set lines {}
+    foreach line [split $text \n] {
+        if {[string match "+*" $line] && [llength $lines]} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set current ""
+    foreach line $lines {
+        regsub -all {'[^']*'} $line 0 line
+        set line [string trim $line]
+        if {[regexp -nocase {^\**\.subckt\s+(\S+)\s*(.*)$} $line -> name ports]} {
+            set current $name
+            set subckt($name,ports) [regexp -all -inline {\S+} $ports]
+            set subckt($name,elements) {}
+            continue
+        }
+        if {[regexp -nocase {^\**\.ends} $line]} { set current ""; continue }
+        if {$current eq "" || ![regexp -nocase {^x} $line]} { continue }
+        set words [regexp -all -inline {\S+} $line]
+        set nets {}
+        set params {}
+        foreach word [lrange $words 1 end] {
+            if {[string first = $word] > 0} {
+                lassign [split $word =] key value
+                dict set params [string tolower $key] $value
+            } else {
+                lappend nets $word
+            }
+        }
+        set model [lindex $nets end]
+        set nets [lrange $nets 0 end-1]
+        lappend subckt($current,elements) [list [lindex $words 0] $model $nets $params]
+    }
+}
+
+foreach cell {preamp trim_dac strongarm race} {
+    read_spice $root/build/xschem/$cell.spice
+}
+read_spice $root/spice/comparator.spice
+read_spice $root/spice/cmp_pair.spice
+
+# flat devices: dev(PATH) = {model nets params}; PATH like xa/xpre/XM1, inner nets like xa/xpre/tail
+set devices {}
+proc flatten {cell path map} {
+    global subckt dev devices
+    foreach element $subckt($cell,elements) {
+        lassign $element name model nets params
+        set mapped {}
+        foreach net $nets {
+            if {[dict exists $map $net]} { lappend mapped [dict get $map $net] } else { lappend mapped $path$net }
+        }
+        if {[info exists subckt($model,ports)]} {
+            set inner {}
+            foreach port $subckt($model,ports) net $mapped { dict set inner $port $net }
+            flatten $model $path$name/ $inner
+        } elseif {[string match sky130_fd_pr__* $model]} {
+            set dev($path$name) [list $model $mapped $params]
+            lappend devices $path$name
+        } else {
+            error "unknown element $path$name ($model)"
+        }
+    }
+}
+set top {}
+foreach port $subckt(cmp_pair,ports) { dict set top $port $port }
+set ports $subckt(cmp_pair,ports)
+flatten cmp_pair "" $top
+puts "LAYOUT: [llength $devices] devices in the netlists"
+
+proc number {text} {
+    if {[regexp {^([0-9.eE+-]+)u$} $text -> value]} { return $value }
+    return $text
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# pieces: what is drawn. A device is drawn as one or more pieces that LVS merges back (parallel units,
+# fingers, series segments of a resistor).
+#   piece(ID,type)   gencell device name
+#   piece(ID,params) its parameters
+#   piece(ID,strips) nets of the source/drain strips from left to right (transistors)
+#   piece(ID,gate)   gate net (transistors)
+#   piece(ID,top) piece(ID,bottom)  nets of the ends (resistors)
+
+# fingers {count width} of long-channel devices; short-channel ones are split into parallel units instead,
+# since the generator puts every other gate contact on top when the channel is short
+set split_nf {xpre/XM5 {1 4} xpre/XM6 {4 4} xpre/XM7 {12 4}}
+set split_units {xpre/XM9 {2 4}}
+set res_segments {xpre/XR1 2 xpre/XR2 2 xpre/XR3 2 xpre/XR4 2 xtrim/XR1 2 xtrim/XR3 2 xtrim/XR2 4 xtrim/XR4 4}
+set pieces_of [dict create]
+
+proc mos_piece {id model w l nf d g s} {
+    global piece
+    set piece($id,type) $model
+    set piece($id,params) [list w $w l $l nf $nf]
+    set strips {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend strips [expr {$i % 2 ? $d : $s}] }
+    set piece($id,strips) $strips
+    set piece($id,gate) $g
+    set piece($id,kind) [expr {[string match *pfet* $model] ? "p" : "n"}]
+}
+
+proc res_piece {id l top bottom} {
+    global piece
+    set piece($id,type) sky130_fd_pr__res_high_po_0p69
+    set piece($id,params) [list l $l]
+    set piece($id,top) $top
+    set piece($id,bottom) $bottom
+    set piece($id,kind) r
+}
+
+proc fmt {x} { return [format %.3f $x] }
+
+foreach path $devices {
+    lassign $dev($path) model nets params
+    set short [join [lrange [split $path /] end-1 end] /]
+    set list {}
+    if {[string match *res_high_po* $model]} {
+        lassign $nets a b
+        set w [number [dict get $params w]]
+        set l [number [dict get $params l]]
+        if {abs($w - 0.69) > 1e-6} { error "$path: resistor width $w is not 0.69" }
+        set k [expr {[dict exists $res_segments $short] ? [dict get $res_segments $short] : 1}]
+        # a chain a - m1 - ... - b; odd segments rise from their lower node, even ones fall to it, so that
+        # neighbouring segments share an end in the same channel
+        set nodes [list $a]
+        for {set i 1} {$i < $k} {incr i} { lappend nodes $path/mid$i }
+        lappend nodes $b
+        for {set i 1} {$i <= $k} {incr i} {
+            set id $path#$i
+            set lower [lindex $nodes [expr {$i - 1}]]
+            set upper [lindex $nodes $i]
+            if {$i % 2} { res_piece $id [fmt [expr {double($l) / $k}]] $upper $lower } else { res_piece $id [fmt [expr {double($l) / $k}]] $lower $upper }
+            lappend list $id
+        }
+    } else {
+        lassign $nets d g s b
+        set w [number [dict get $params w]]
+        set l [number [dict get $params l]]
+        set m [expr {[dict exists $params m] ? int([dict get $params m]) : 1}]
+        set nf [expr {[dict exists $params nf] ? int([dict get $params nf]) : 1}]
+        set body [expr {[string match *pfet* $model] ? "VDD" : "VSS"}]
+        if {$b ne $body} { error "$path: body on $b, not $body" }
+        if {[string match *xpre/XM1 $path] || [string match *xpre/XM2 $path]} {
+            # input pair: four units of two fingers, so that A and B can share one centroid
+            for {set i 1} {$i <= 4} {incr i} {
+                mos_piece $path#$i $model [fmt [expr {$w / 8.0}]] $l 2 $d $g $s
+                lappend list $path#$i
+            }
+        } elseif {$m > 1 || ($l >= 12 && [string match */xtrim/* $path])} {
+            for {set i 1} {$i <= $m} {incr i} {
+                mos_piece $path#$i $model $w $l 1 $d $g $s
+                lappend list $path#$i
+            }
+        } elseif {[dict exists $split_units $short]} {
+            lassign [dict get $split_units $short] units wu
+            if {abs($units * $wu - $w) > 1e-6} { error "$path: $units x $wu is not $w" }
+            for {set i 1} {$i <= $units} {incr i} {
+                mos_piece $path#$i $model $wu $l 1 $d $g $s
+                lappend list $path#$i
+            }
+        } elseif {[dict exists $split_nf $short]} {
+            lassign [dict get $split_nf $short] fingers wf
+            if {abs($fingers * $wf - $w) > 1e-6} { error "$path: $fingers x $wf is not $w" }
+            mos_piece $path#1 $model $wf $l $fingers $d $g $s
+            lappend list $path#1
+        } else {
+            if {$nf != 1} { error "$path: nf $nf has no drawing" }
+            mos_piece $path#1 $model $w $l 1 $d $g $s
+            lappend list $path#1
+        }
+    }
+    dict set pieces_of $path $list
+}
+
+# dummies: every terminal on VSS, which LVS drops as shorted
+set dummy_count 0
+proc dummy {like} {
+    global piece dummy_count
+    set id dummy[incr dummy_count]
+    set piece($id,type) $piece($like,type)
+    set piece($id,params) $piece($like,params)
+    set piece($id,kind) $piece($like,kind)
+    if {$piece($id,kind) eq "r"} {
+        set piece($id,top) VSS
+        set piece($id,bottom) VSS
+    } else {
+        set piece($id,strips) [lrepeat [llength $piece($like,strips)] VSS]
+        set piece($id,gate) VSS
+    }
+    return $id
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# device cells: made once for each set of parameters with the kit's generator, in a scratch cell
+set made [dict create]
+load devices_scratch
+box values 0 0 0 0
+proc device_cell {type params} {
+    global made celldir
+    set key [list $type $params]
+    if {[dict exists $made $key]} { return [dict get $made $key] }
+    set count [dict size $made]
+    box values [expr {$count * 4000}] -200000 [expr {$count * 4000}] -200000
+    set extra [list guard 0]
+    if {![string match *res* $type]} { lappend extra topc 0 botc 1 }
+    magic::gencell sky130::$type scratch$count {*}$params {*}$extra
+    set cell [instance list celldef scratch$count]
+    # the generator's metal1, read back from the cell written to disk
+    cellname filepath $cell $celldir
+    writeall force $cell
+    set f [open $celldir/$cell.mag]
+    set text [read $f]
+    close $f
+    set scale 2
+    if {[regexp {magscale (\d+) (\d+)} $text -> a b]} { set scale [expr {2 * $a / $b}] }
+    set layer ""
+    set m1 {}
+    set all {}
+    foreach line [split $text \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[lindex $line 0] ne "rect" || $layer eq "checkpaint"} { continue }
+        set r [lmap v [lrange $line 1 4] {expr {$v * $scale}}]
+        lappend all $r
+        if {$layer eq "metal1"} { lappend m1 $r }
+    }
+    set bbox [merge_all $all]
+    set shapes [merge_touching $m1]
+    set info [dict create cell $cell bbox $bbox shapes $shapes]
+    dict set made $key $info
+    return $info
+}
+
+proc merge_all {rects} {
+    lassign [lindex $rects 0] x0 y0 x1 y1
+    foreach r $rects {
+        lassign $r a b c d
+        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
+        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
+}
+
+# bounding boxes of the groups of rectangles that touch
+proc merge_touching {rects} {
+    set n [llength $rects]
+    for {set i 0} {$i < $n} {incr i} { set parent($i) $i }
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $rects $i] a0 b0 a1 b1
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $rects $j] c0 d0 c1 d1
+            if {$a0 <= $c1 && $c0 <= $a1 && $b0 <= $d1 && $d0 <= $b1} {
+                set ri [find_root parent $i]
+                set rj [find_root parent $j]
+                if {$ri != $rj} { set parent($ri) $rj }
+            }
+        }
+    }
+    set groups [dict create]
+    for {set i 0} {$i < $n} {incr i} { dict lappend groups [find_root parent $i] [lindex $rects $i] }
+    set out {}
+    dict for {k group} $groups { lappend out [merge_all $group] }
+    return $out
+}
+
+proc find_root {arrayname i} {
+    upvar $arrayname parent
+    while {$parent($i) != $i} { set i $parent($i) }
+    return $i
+}
+
+# terminals of a piece relative to its cell's origin:
+#   pins: list of {side x y net}, side "top" (reaches the channel above) or "bottom"
+#   bars: metal1 rectangles that the script adds (the bar that joins the gate fingers)
+proc piece_pins {id} {
+    global piece
+    set info [device_cell $piece($id,type) $piece($id,params)]
+    set shapes [dict get $info shapes]
+    set pins {}
+    set bars {}
+    if {$piece($id,kind) eq "r"} {
+        set shapes [lsort -real -index 1 $shapes]
+        if {[llength $shapes] != 2} { error "$id: resistor with [llength $shapes] metal1 shapes" }
+        lassign [lindex $shapes 0] x0 y0 x1 y1
+        lappend pins [list bottom [expr {($x0 + $x1) / 2}] [expr {$y0 + 20}] $piece($id,bottom)]
+        lassign [lindex $shapes 1] x0 y0 x1 y1
+        lappend pins [list top [expr {($x0 + $x1) / 2}] [expr {$y1 - 20}] $piece($id,top)]
+    } else {
+        set ytop [lindex [lsort -integer -decreasing [lmap s $shapes {lindex $s 3}]] 0]
+        set strips {}
+        set gates {}
+        foreach s $shapes {
+            if {[lindex $s 3] == $ytop} { lappend strips $s } else { lappend gates $s }
+        }
+        set strips [lsort -integer -index 0 $strips]
+        set gates [lsort -integer -index 0 $gates]
+        if {[llength $strips] != [llength $piece($id,strips)]} {
+            error "$id: [llength $strips] source/drain strips drawn for [llength $piece($id,strips)]"
+        }
+        foreach s $strips net $piece($id,strips) {
+            lassign $s x0 y0 x1 y1
+            lappend pins [list top [expr {($x0 + $x1) / 2}] [expr {$y1 - 20}] $net]
+        }
+        set lowest [tcl::mathfunc::min {*}[lmap s $strips {lindex $s 1}]]
+        foreach s $gates {
+            if {[lindex $s 3] >= $lowest} { error "$id: a gate contact is not below the source/drain strips" }
+        }
+        set g [merge_all $gates]
+        lassign $g x0 y0 x1 y1
+        if {[llength $gates] > 1} { lappend bars $g }
+        lappend pins [list bottom [expr {($x0 + $x1) / 2}] [expr {$y0 + 20}] $piece($id,gate)]
+    }
+    return [list $pins $bars]
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# floorplan: rows from the bottom of the block to its top. A row lists its pieces from left to right.
+
+proc pieces {path} {
+    global pieces_of
+    if {![dict exists $pieces_of $path]} { error "no device $path" }
+    return [dict get $pieces_of $path]
+}
+
+set placed [dict create]
+proc take {list} {
+    global placed
+    foreach id $list {
+        if {[dict exists $placed $id]} { error "$id placed twice" }
+        dict set placed $id 1
+    }
+    return $list
+}
+
+# the devices of one comparator's leaf cell of one kind that no array took, in netlist order
+proc rest {prefix kind} {
+    global devices pieces_of piece placed
+    set out {}
+    foreach path $devices {
+        if {![string match $prefix/* $path]} { continue }
+        foreach id [dict get $pieces_of $path] {
+            if {![dict exists $placed $id] && $piece($id,kind) eq $kind} { lappend out $id }
+        }
+    }
+    return $out
+}
+
+# a row of A's pieces, then the middle, then B's in mirror order
+proc mirrored {a_list middle} {
+    set b_list {}
+    foreach id [lreverse $a_list] {
+        regsub {^xa/} $id xb/ other
+        lappend b_list $other
+    }
+    return [take [concat $a_list $middle $b_list]]
+}
+
+set rows {}
+
+# trim DAC current units: 8 x 10 cells, A on (r + c) even and B on odd, every group of units point-symmetric
+# about the centre of the array; c6 and c7, single units, sit on one symmetric pair of cells
+set sequence {XM1 XM3 XM4 XM5 XM1 XM3 XM4 XM5 XM6 XM7 c67 XM6 XM1 XM3 XM4 XM5 XM1 XM3 XM4 XM5}
+foreach cmp {xa xb} {
+    foreach name {XM1 XM3 XM4 XM5 XM6 XM7 XM8 XM9} { set left($cmp,$name) [pieces $cmp/xtrim/$name] }
+}
+for {set r 0} {$r < 8} {incr r} { for {set c 0} {$c < 10} {incr c} { set cellof($r,$c) "" } }
+foreach cmp {xa xb} parity {0 1} {
+    set k 0
+    for {set r 0} {$r < 4} {incr r} {
+        for {set c 0} {$c < 10} {incr c} {
+            if {($r + $c) % 2 != $parity} { continue }
+            set group [lindex $sequence $k]
+            incr k
+            if {$group eq "c67"} {
+                set first [lindex $left($cmp,XM8) 0]
+                set second [lindex $left($cmp,XM9) 0]
+            } else {
+                set first [lindex $left($cmp,$group) 0]
+                set second [lindex $left($cmp,$group) 1]
+                set left($cmp,$group) [lrange $left($cmp,$group) 2 end]
+            }
+            set cellof($r,$c) $first
+            set cellof([expr {7 - $r}],[expr {9 - $c}]) $second
+        }
+    }
+}
+for {set r 0} {$r < 8} {incr r} {
+    set list {}
+    for {set c 0} {$c < 10} {incr c} { lappend list $cellof($r,$c) }
+    set like [lindex $list 0]
+    lappend rows [list n [concat [dummy $like] [take $list] [dummy $like]]]
+}
+
+# resistors: one row, mirror-symmetric about the centre; each side holds the first half of every resistor's
+# segments, the other side the second half, A and B interleaved
+set half {}
+foreach {a b} {
+    xtrim/XR2 xtrim/XR2 xtrim/XR4 xtrim/XR4 xtrim/XR2 xtrim/XR2 xtrim/XR4 xtrim/XR4
+    xtrim/XR1 xtrim/XR1 xtrim/XR3 xtrim/XR3
+    xpre/XR3 xpre/XR3 xpre/XR4 xpre/XR4
+    xpre/XR1 xpre/XR1 xpre/XR2 xpre/XR2
+} { lappend half [list xa/$a xb/$b] }
+set left_side {}
+set right_side {}
+foreach pair $half {
+    foreach path $pair {
+        set list [pieces $path]
+        set k [llength $list]
+        # segments 1..k/2 on the left from the outside in, k/2+1..k on the right from the inside out
+        if {![info exists used($path)]} { set used($path) 0 }
+        set i $used($path)
+        incr used($path)
+        lappend left_side [lindex $list $i]
+        set right_side [linsert $right_side 0 [lindex $list [expr {$k - 1 - $i}]]]
+    }
+}
+set like [lindex $left_side 0]
+set res_row [list r [concat [dummy $like] [dummy $like] [take $left_side] [take $right_side] [dummy $like] [dummy $like]]]
+
+# preamplifier input pairs: cross-quad of A and B in two rows, dummies at the ends
+set a1 [pieces xa/xpre/XM1]; set a2 [pieces xa/xpre/XM2]
+set b1 [pieces xb/xpre/XM1]; set b2 [pieces xb/xpre/XM2]
+set lower [list [lindex $a1 0] [lindex $b1 0] [lindex $a2 0] [lindex $b2 0] [lindex $a1 1] [lindex $b1 1] [lindex $a2 1] [lindex $b2 1]]
+set upper [list [lindex $b2 2] [lindex $a2 2] [lindex $b1 2] [lindex $a1 2] [lindex $b2 3] [lindex $a2 3] [lindex $b1 3] [lindex $a1 3]]
+set in_lower [list n [concat [dummy [lindex $a1 0]] [take $lower] [dummy [lindex $a1 0]]]]
+set in_upper [list n [concat [dummy [lindex $a1 0]] [take $upper] [dummy [lindex $a1 0]]]]
+
+# trim switches and logic, n-channel
+lappend rows [list n [mirrored [rest xa/xtrim n] {}]]
+# trim output switches and logic, p-channel
+lappend rows [list p [mirrored [rest xa/xtrim p] {}]]
+# preamplifier and latch, p-channel, with the race arbiter's in the middle
+lappend rows [list p [mirrored [concat [rest xa/xpre p] [rest xa/xlatch p]] [rest xrace p]]]
+# preamplifier (bias mirror, tail switches, logic) and latch, n-channel, with the race arbiter's in the middle
+lappend rows [list n [mirrored [concat [rest xa/xpre n] [rest xa/xlatch n]] [rest xrace n]]]
+
+lappend rows $res_row
+lappend rows $in_lower
+lappend rows $in_upper
+
+# every piece must be placed
+foreach path $devices {
+    foreach id [dict get $pieces_of $path] {
+        if {![dict exists $placed $id]} { error "$id is not placed" }
+    }
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# geometry of the rows (internal units)
+set gap [u 1.0]          ;# between neighbouring pieces
+set tap_gap [u 0.4]      ;# bottom channel to tap strip
+set tap_h [u 0.5]        ;# tap strip
+set dev_gap [u 0.8]      ;# tap strip to the lowest device
+set top_gap [u 0.6]      ;# highest device to the channel above
+set track_w [u 0.32]
+set power_w [u 0.8]
+set track_space [u 0.28]
+set channel_margin [u 0.3]
+set trunk_w [u 0.34]
+set trunk_pitch [u 0.7]
+set power_trunk_w [u 2.0]
+
+# x of every piece: rows centred on x = 0
+set nrows [llength $rows]
+set xmin 0
+set xmax 0
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $rows $r] kind list
+    set width 0
+    set height 0
+    foreach id $list {
+        set info [device_cell $piece($id,type) $piece($id,params)]
+        lassign [dict get $info bbox] x0 y0 x1 y1
+        set width [expr {$width + ($x1 - $x0) + $gap}]
+        set height [expr {max($height, $y1 - $y0)}]
+    }
+    set width [expr {$width - $gap}]
+    set x [expr {-($width / 2 / 10) * 10}]
+    set row($r,left) [expr {$x - [u 1.0]}]
+    foreach id $list {
+        set info [device_cell $piece($id,type) $piece($id,params)]
+        lassign [dict get $info bbox] x0 y0 x1 y1
+        # origin of the piece's cell, and its bottom edge relative to the row's device line
+        set piece($id,ox) [expr {$x - $x0}]
+        set piece($id,oy) [expr {-$y0}]
+        set piece($id,row) $r
+        set x [expr {$x + ($x1 - $x0) + $gap}]
+    }
+    set row($r,right) [expr {$x - $gap + [u 1.0]}]
+    set row($r,height) $height
+    set xmin [expr {min($xmin, $row($r,left))}]
+    set xmax [expr {max($xmax, $row($r,right))}]
+}
+set xmin [expr {$xmin - [u 1.0]}]
+set xmax [expr {$xmax + [u 1.0]}]
+puts "LAYOUT: $nrows rows, [expr {($xmax - $xmin) / 200.0}] um wide inside the power trunks"
+
+# power trunks outside the rows
+set power_x(VSS,left) [expr {$xmin - [u 3.0]}]
+set power_x(VDD,left) [expr {$xmin - [u 6.0]}]
+set power_x(VSS,right) [expr {$xmax + [u 3.0]}]
+set power_x(VDD,right) [expr {$xmax + [u 6.0]}]
+
+# pins: per channel, the stubs {x ypin net}; channel 2r is below row r, 2r+1 above it
+set nch [expr {2 * $nrows}]
+for {set c 0} {$c < $nch} {incr c} { set stubs($c) {} }
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $rows $r] kind list
+    set row($r,bars) {}
+    foreach id $list {
+        lassign [piece_pins $id] pins bars
+        foreach pin $pins {
+            lassign $pin side x y net
+            set c [expr {$side eq "top" ? 2 * $r + 1 : 2 * $r}]
+            # y relative to the row's device line (bottom of the devices)
+            lappend stubs($c) [list [expr {$piece($id,ox) + $x}] [expr {$piece($id,oy) + $y}] $net]
+        }
+        foreach bar $bars {
+            lassign $bar x0 y0 x1 y1
+            lappend row($r,bars) [list [expr {$piece($id,ox) + $x0}] [expr {$piece($id,oy) + $y0}] \
+                                      [expr {$piece($id,ox) + $x1}] [expr {$piece($id,oy) + $y1}]]
+        }
+    }
+    # the tap strip reaches the channel below at both ends
+    set tapnet [expr {$kind eq "p" ? "VDD" : "VSS"}]
+    set row($r,tapnet) $tapnet
+    set ytap [expr {-$dev_gap - $tap_h / 2}]
+    lappend stubs([expr {2 * $r}]) [list [expr {$row($r,left) + [u 0.5]}] $ytap $tapnet]
+    lappend stubs([expr {2 * $r}]) [list [expr {$row($r,right) - [u 0.5]}] $ytap $tapnet]
+}
+
+# nets per channel
+set power {VDD VSS}
+for {set c 0} {$c < $nch} {incr c} {
+    set netsin($c) {}
+    foreach s $stubs($c) {
+        set net [lindex $s 2]
+        if {[lsearch -exact $netsin($c) $net] < 0} { lappend netsin($c) $net }
+    }
+}
+set allnets {}
+for {set c 0} {$c < $nch} {incr c} {
+    foreach net $netsin($c) {
+        if {![info exists chans($net)]} { set chans($net) {}; lappend allnets $net }
+        lappend chans($net) $c
+    }
+}
+foreach port $ports {
+    if {![info exists chans($port)]} { error "port $port reaches no device" }
+}
+
+# trunks: one x for every net that needs one, free over the channels that it spans (ports to the nearest edge)
+set trunk_slots [dict create]
+proc slot_free {slot lo hi} {
+    global trunk_slots
+    foreach s [list [expr {$slot - 1}] $slot [expr {$slot + 1}]] {
+        if {![dict exists $trunk_slots $s]} { continue }
+        foreach span [dict get $trunk_slots $s] {
+            lassign $span a b
+            if {$a <= $hi && $lo <= $b} { return 0 }
+        }
+    }
+    return 1
+}
+set forced [dict create]
+set trunk_list {}
+foreach net $allnets {
+    if {[lsearch -exact $power $net] >= 0} { continue }
+    set lo [tcl::mathfunc::min {*}$chans($net)]
+    set hi [tcl::mathfunc::max {*}$chans($net)]
+    set isport [expr {[lsearch -exact $ports $net] >= 0}]
+    if {$lo == $hi && !$isport} { continue }
+    if {$isport} {
+        if {$lo > $nch - 1 - $hi} { set hi $nch } else { set lo -1 }
+    }
+    lappend trunk_list [list $net $lo $hi]
+}
+# inp and inn: mirror images at both sides of the input array
+set r_in [expr {$nrows - 2}]
+set in_x [expr {max(-$row($r_in,left), $row($r_in,right)) + [u 1.0]}]
+set slot_in [expr {int(ceil(double($in_x) / $trunk_pitch))}]
+foreach {net slot} [list inp [expr {-$slot_in}] inn $slot_in] {
+    dict set forced $net $slot
+}
+set trunk_list [lsort -command {apply {{a b} {
+    expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $trunk_list]
+# the forced ones first
+set first {}
+set later {}
+foreach item $trunk_list {
+    if {[dict exists $forced [lindex $item 0]]} { lappend first $item } else { lappend later $item }
+}
+set trunk_list [concat $first $later]
+set slot_min [expr {int(ceil(double($xmin + [u 1.0]) / $trunk_pitch))}]
+set slot_max [expr {int(floor(double($xmax - [u 1.0]) / $trunk_pitch))}]
+foreach item $trunk_list {
+    lassign $item net lo hi
+    if {[dict exists $forced $net]} {
+        set slot [dict get $forced $net]
+        if {![slot_free $slot $lo $hi]} { error "trunk of $net collides" }
+    } else {
+        set xs {}
+        foreach c $chans($net) { foreach s $stubs($c) { if {[lindex $s 2] eq $net} { lappend xs [lindex $s 0] } } }
+        set xs [lsort -integer $xs]
+        set want [expr {int(round(double([lindex $xs [expr {[llength $xs] / 2}]]) / $trunk_pitch))}]
+        set slot ""
+        for {set d 0} {$d < 2000} {incr d} {
+            foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
+                if {$s >= $slot_min && $s <= $slot_max && [slot_free $s $lo $hi]} { set slot $s; break }
+            }
+            if {$slot ne ""} { break }
+        }
+        if {$slot eq ""} { error "no room for the trunk of $net" }
+    }
+    dict lappend trunk_slots $slot [list $lo $hi]
+    set trunk($net) [list [expr {$slot * $trunk_pitch}] $lo $hi]
+}
+
+# tracks: per channel, intervals packed from the row outwards, power first over the whole width
+for {set c 0} {$c < $nch} {incr c} {
+    set intervals {}
+    set tracks($c) {}
+    foreach net $netsin($c) {
+        if {[lsearch -exact $power $net] >= 0} { continue }
+        set xs {}
+        foreach s $stubs($c) { if {[lindex $s 2] eq $net} { lappend xs [lindex $s 0] } }
+        if {[info exists trunk($net)]} { lappend xs [lindex $trunk($net) 0] }
+        set a [expr {[tcl::mathfunc::min {*}$xs] - [u 0.25]}]
+        set b [expr {[tcl::mathfunc::max {*}$xs] + [u 0.25]}]
+        lappend intervals [list $net $a $b]
+    }
+    set intervals [lsort -integer -index 1 $intervals]
+    set ends {}
+    set assigned {}
+    foreach item $intervals {
+        lassign $item net a b
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] + $track_space >= $a} { incr t }
+        if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
+        lappend assigned [list $net $t $a $b]
+    }
+    set ntr [llength $ends]
+    set power_here {}
+    foreach net $power { if {[lsearch -exact $netsin($c) $net] >= 0} { lappend power_here $net } }
+    set height [expr {2 * $channel_margin}]
+    # offsets from the edge of the channel nearest the row
+    set offset $channel_margin
+    foreach net $power_here {
+        set x0 [expr {$power_x($net,left) - $power_trunk_w / 2 - [u 0.25]}]
+        set x1 [expr {$power_x($net,right) + $power_trunk_w / 2 + [u 0.25]}]
+        lappend tracks($c) [list $net [expr {$offset + $power_w / 2}] $power_w $x0 $x1]
+        set offset [expr {$offset + $power_w + $track_space}]
+    }
+    foreach item $assigned {
+        lassign $item net t a b
+        lappend tracks($c) [list $net [expr {$offset + $t * ($track_w + $track_space) + $track_w / 2}] $track_w $a $b]
+    }
+    set offset [expr {$offset + $ntr * ($track_w + $track_space)}]
+    set ch_h($c) [expr {$offset - $track_space + $channel_margin}]
+    if {$ch_h($c) < 2 * $channel_margin} { set ch_h($c) [expr {2 * $channel_margin}] }
+}
+
+# y of every channel and row
+set y 0
+for {set r 0} {$r < $nrows} {incr r} {
+    set c [expr {2 * $r}]
+    set ch_y0($c) $y
+    set ch_y1($c) [expr {$y + $ch_h($c)}]
+    set y [expr {$y + $ch_h($c) + $tap_gap + $tap_h + $dev_gap}]
+    set row($r,y) $y
+    set y [expr {$y + $row($r,height) + $top_gap}]
+    set c [expr {2 * $r + 1}]
+    set ch_y0($c) $y
+    set ch_y1($c) [expr {$y + $ch_h($c)}]
+    set y [expr {$y + $ch_h($c) + [u 0.6]}]
+}
+set ymin [expr {-[u 1.0]}]
+set ymax [expr {$y + [u 0.4]}]
+
+# absolute y of a track: bottom channels count from their top edge (next to the row), top ones from below
+proc track_y {c offset} {
+    global ch_y0 ch_y1
+    if {$c % 2 == 0} { return [expr {$ch_y1($c) - $offset}] }
+    return [expr {$ch_y0($c) + $offset}]
+}
+
+# ---------------------------------------------------------------------------------------------------------
+# drawing
+load cmp_pair
+box values 0 0 0 0
+
+set count 0
+for {set r 0} {$r < $nrows} {incr r} {
+    lassign [lindex $rows $r] kind list
+    foreach id $list {
+        set info [device_cell $piece($id,type) $piece($id,params)]
+        lassign [dict get $info bbox] x0 y0 x1 y1
+        set llx [expr {$piece($id,ox) + $x0}]
+        set lly [expr {$row($r,y) + $piece($id,oy) + $y0}]
+        box values $llx $lly $llx $lly
+        getcell [dict get $info cell]
+        regsub -all {[^A-Za-z0-9_]} $id _ name
+        identify $name
+        incr count
+    }
+    foreach bar $row($r,bars) {
+        lassign $bar x0 y0 x1 y1
+        rect metal1 $x0 [expr {$row($r,y) + $y0}] $x1 [expr {$row($r,y) + $y1}]
+    }
+    # tap strip
+    set ty0 [expr {$row($r,y) - $dev_gap - $tap_h}]
+    set ty1 [expr {$row($r,y) - $dev_gap}]
+    set tx0 $row($r,left)
+    set tx1 $row($r,right)
+    if {$kind eq "p"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
+    rect $diff $tx0 $ty0 $tx1 $ty1
+    rect $cont [expr {$tx0 + [u 0.2]}] [expr {$ty0 + [u 0.165]}] [expr {$tx1 - [u 0.2]}] [expr {$ty1 - [u 0.165]}]
+    rect locali $tx0 $ty0 $tx1 $ty1
+    foreach xe [list [expr {$tx0 + [u 0.5]}] [expr {$tx1 - [u 0.5]}]] {
+        rect mcon [expr {$xe - [u 0.085]}] [expr {$ty0 + [u 0.165]}] [expr {$xe + [u 0.085]}] [expr {$ty1 - [u 0.165]}]
+        rect metal1 [expr {$xe - [u 0.2]}] $ty0 [expr {$xe + [u 0.2]}] $ty1
+    }
+    if {$kind eq "p"} {
+        rect nwell [expr {$tx0 - [u 0.4]}] [expr {$ty0 - [u 0.4]}] [expr {$tx1 + [u 0.4]}] [expr {$row($r,y) + $row($r,height) + [u 0.4]}]
+    }
+}
+puts "LAYOUT: $count pieces placed"
+
+# stubs, vias and tracks
+for {set c 0} {$c < $nch} {incr c} {
+    set r [expr {$c / 2}]
+    foreach t $tracks($c) {
+        lassign $t net offset w a b
+        set ty [track_y $c $offset]
+        set track_at($c,$net) $ty
+        rect metal2 $a [expr {$ty - $w / 2}] $b [expr {$ty + $w / 2}]
+    }
+    foreach s $stubs($c) {
+        lassign $s x ypin net
+        set ypin [expr {$row($r,y) + $ypin}]
+        set ty $track_at($c,$net)
+        if {$c % 2 == 0} {
+            rect metal1 [expr {$x - [u 0.13]}] [expr {$ty - [u 0.18]}] [expr {$x + [u 0.13]}] $ypin
+        } else {
+            rect metal1 [expr {$x - [u 0.13]}] $ypin [expr {$x + [u 0.13]}] [expr {$ty + [u 0.18]}]
+        }
+        rect via1 [expr {$x - [u 0.13]}] [expr {$ty - [u 0.13]}] [expr {$x + [u 0.13]}] [expr {$ty + [u 0.13]}]
+    }
+}
+
+# trunks
+proc edge_y {c} {
+    global ymin ymax nch ch_y0
+    if {$c < 0} { return $ymin }
+    if {$c >= $nch} { return $ymax }
+    return $ch_y0($c)
+}
+set labels {}
+foreach net [array names trunk] {
+    lassign $trunk($net) x lo hi
+    set ys {}
+    for {set c 0} {$c < $nch} {incr c} {
+        if {[info exists track_at($c,$net)]} {
+            set ty $track_at($c,$net)
+            lappend ys $ty
+            rect via2 [expr {$x - [u 0.14]}] [expr {$ty - [u 0.14]}] [expr {$x + [u 0.14]}] [expr {$ty + [u 0.14]}]
+        }
+    }
+    set y0 [expr {[tcl::mathfunc::min {*}$ys] - [u 0.2]}]
+    set y1 [expr {[tcl::mathfunc::max {*}$ys] + [u 0.2]}]
+    if {$lo < 0} { set y0 $ymin }
+    if {$hi >= $nch} { set y1 $ymax }
+    rect metal3 [expr {$x - $trunk_w / 2}] $y0 [expr {$x + $trunk_w / 2}] $y1
+    if {[lsearch -exact $ports $net] >= 0} {
+        if {$lo < 0} { set ly $ymin } else { set ly [expr {$ymax - [u 0.5]}] }
+        lappend labels [list $net metal3 [expr {$x - $trunk_w / 2}] $ly [expr {$x + $trunk_w / 2}] [expr {$ly + [u 0.5]}]]
+    }
+}
+
+# power: trunks at both sides, via2 onto every power track
+foreach net $power {
+    foreach side {left right} {
+        set x $power_x($net,$side)
+        rect metal3 [expr {$x - $power_trunk_w / 2}] $ymin [expr {$x + $power_trunk_w / 2}] $ymax
+        for {set c 0} {$c < $nch} {incr c} {
+            if {![info exists track_at($c,$net)]} { continue }
+            set ty $track_at($c,$net)
+            rect via2 [expr {$x - $power_trunk_w / 2 + [u 0.1]}] [expr {$ty - $power_w / 2 + [u 0.05]}] \
+                      [expr {$x + $power_trunk_w / 2 - [u 0.1]}] [expr {$ty + $power_w / 2 - [u 0.05]}]
+        }
+    }
+    set x $power_x($net,left)
+    lappend labels [list $net metal3 [expr {$x - $power_trunk_w / 2}] [expr {$ymax - [u 2.0]}] [expr {$x + $power_trunk_w / 2}] $ymax]
+}
+
+# port labels, in the order of the .subckt line
+foreach port $ports {
+    foreach l $labels {
+        lassign $l net layer x0 y0 x1 y1
+        if {$net ne $port} { continue }
+        box values $x0 $y0 $x1 $y1
+        label $net c $layer
+    }
+}
+
+select top cell
+lassign [box values] bx0 by0 bx1 by1
+puts "LAYOUT: block [expr {($bx1 - $bx0) / 200.0}] x [expr {($by1 - $by0) / 200.0}] um"
+gds write $out/cmp_pair.gds
+puts "LAYOUT: wrote $out/cmp_pair.gds"
+quit -noprompt

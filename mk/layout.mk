@@ -1,0 +1,24 @@
+# the drawn comparator pair: Magic draws it from layout/cmp_pair.tcl; LVS compares it with a netlist made
+# here from the pair, the comparator and the leaf netlists, without the wire-estimate capacitors (cw_*),
+# which are ideal elements that the drawing's extraction replaces
+LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PAIR_LEAVES    := $(foreach cell,preamp trim_dac strongarm race,build/xschem/$(cell).spice)
+PAIR_GDS       := build/layout/cmp_pair.gds
+PAIR_LVS       := build/layout/cmp_pair_lvs.spice
+
+.PHONY: layout layout-png
+all: layout
+
+layout: $(PAIR_GDS) $(PAIR_LVS)
+
+$(PAIR_GDS): layout/cmp_pair.tcl spice/cmp_pair.spice spice/comparator.spice $(PAIR_LEAVES)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(LAYOUT_MAGICRC) layout/cmp_pair.tcl < /dev/null > build/layout/magic.log 2>&1; \
+		grep "^LAYOUT" build/layout/magic.log; \
+		grep -q "^LAYOUT: wrote" build/layout/magic.log || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
+
+$(PAIR_LVS): spice/cmp_pair.spice spice/comparator.spice $(PAIR_LEAVES)
+	@mkdir -p build/layout
+	{ echo "* cmp_pair for LVS: spice/cmp_pair.spice, spice/comparator.spice and the leaf netlists, no cw_* estimates"; \
+	  for file in spice/cmp_pair.spice spice/comparator.spice; do sed '/^\* wire estimate$$/d; /^cw_/d' $$file; done; \
+	  for file in $(PAIR_LEAVES); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$file; done; } > $@
