@@ -137,7 +137,7 @@ proc number {text} {
 # fingers {count width} of long-channel devices; short-channel ones are split into parallel units instead,
 # since the generator puts every other gate contact on top when the channel is short
 set split_nf {xpre/XM5 {1 4} xpre/XM6 {4 4} xpre/XM7 {12 4}}
-set split_units {xpre/XM9 {2 4}}
+set split_units {xpre/XM9 {2 4} xlatch/XM1 {2 2} xlatch/XM2 {2 3} xlatch/XM3 {2 3}}
 set res_segments {xpre/XR1 2 xpre/XR2 2 xpre/XR3 2 xpre/XR4 2 xtrim/XR1 2 xtrim/XR3 2 xtrim/XR2 4 xtrim/XR4 4}
 set pieces_of [dict create]
 
@@ -150,6 +150,7 @@ proc mos_piece {id model w l nf d g s} {
     set piece($id,strips) $strips
     set piece($id,gate) $g
     set piece($id,kind) [expr {[string match *pfet* $model] ? "p" : "n"}]
+    set piece($id,flip) 0
 }
 
 proc res_piece {id l top bottom} {
@@ -159,6 +160,7 @@ proc res_piece {id l top bottom} {
     set piece($id,top) $top
     set piece($id,bottom) $bottom
     set piece($id,kind) r
+    set piece($id,flip) 0
 }
 
 proc fmt {x} { return [format %.3f $x] }
@@ -173,8 +175,8 @@ foreach path $devices {
         set l [number [dict get $params l]]
         if {abs($w - 0.69) > 1e-6} { error "$path: resistor width $w is not 0.69" }
         set k [expr {[dict exists $res_segments $short] ? [dict get $res_segments $short] : 1}]
-        # a chain a - m1 - ... - b; odd segments rise from their lower node, even ones fall to it, so that
-        # neighbouring segments share an end in the same channel
+        # a chain a - m1 - ... - b; odd segments fall from their lower node, even ones rise to it, so that
+        # neighbouring segments share an end in the same channel and both ends of the chain are on top
         set nodes [list $a]
         for {set i 1} {$i < $k} {incr i} { lappend nodes $path/mid$i }
         lappend nodes $b
@@ -182,7 +184,7 @@ foreach path $devices {
             set id $path#$i
             set lower [lindex $nodes [expr {$i - 1}]]
             set upper [lindex $nodes $i]
-            if {$i % 2} { res_piece $id [fmt [expr {double($l) / $k}]] $upper $lower } else { res_piece $id [fmt [expr {double($l) / $k}]] $lower $upper }
+            if {$i % 2} { res_piece $id [fmt [expr {double($l) / $k}]] $lower $upper } else { res_piece $id [fmt [expr {double($l) / $k}]] $upper $lower }
             lappend list $id
         }
     } else {
@@ -233,6 +235,7 @@ proc dummy {like} {
     set piece($id,type) $piece($like,type)
     set piece($id,params) $piece($like,params)
     set piece($id,kind) $piece($like,kind)
+    set piece($id,flip) 0
     if {$piece($id,kind) eq "r"} {
         set piece($id,top) VSS
         set piece($id,bottom) VSS
@@ -349,7 +352,9 @@ proc piece_pins {id} {
         if {[llength $strips] != [llength $piece($id,strips)]} {
             error "$id: [llength $strips] source/drain strips drawn for [llength $piece($id,strips)]"
         }
-        foreach s $strips net $piece($id,strips) {
+        set nets $piece($id,strips)
+        if {$piece($id,flip)} { set nets [lreverse $nets] }
+        foreach s $strips net $nets {
             lassign $s x0 y0 x1 y1
             lappend pins [list top [expr {($x0 + $x1) / 2}] [expr {$y1 - 20}] $net]
         }
@@ -364,6 +369,21 @@ proc piece_pins {id} {
     }
     return [list $pins $bars]
 }
+
+# ---------------------------------------------------------------------------------------------------------
+# geometry (internal units)
+set gap [u 1.0]          ;# between neighbouring pieces
+set tap_gap [u 0.4]      ;# bottom channel to tap strip
+set tap_h [u 0.5]        ;# tap strip
+set dev_gap [u 0.8]      ;# tap strip to the lowest device
+set top_gap [u 0.6]      ;# highest device to the channel above
+set track_w [u 0.32]
+set power_w [u 0.8]
+set track_space [u 0.28]
+set channel_margin [u 0.3]
+set trunk_w [u 0.34]
+set trunk_pitch [u 0.7]
+set power_trunk_w [u 2.0]
 
 # ---------------------------------------------------------------------------------------------------------
 # floorplan: rows from the bottom of the block to its top. A row lists its pieces from left to right.
@@ -399,12 +419,39 @@ proc rest {prefix kind} {
 
 # a row of A's pieces, then the middle, then B's in mirror order
 proc mirrored {a_list middle} {
+    return [take [concat $a_list $middle [mirror_of $a_list]]]
+}
+
+# B's pieces in the mirror image of A's: reverse order, and each piece's sources and drains swapped sides
+proc mirror_of {a_list} {
+    global piece
     set b_list {}
     foreach id [lreverse $a_list] {
         regsub {^xa/} $id xb/ other
+        set piece($other,flip) [expr {!$piece($id,flip)}]
         lappend b_list $other
     }
-    return [take [concat $a_list $middle $b_list]]
+    return $b_list
+}
+
+# a single group of pieces centred on x = 0
+proc row_groups {kind groups} {
+    return [list $kind $groups]
+}
+
+proc row1 {kind list} {
+    return [list $kind [list [list 0 $list]]]
+}
+
+# the width of a list of pieces placed side by side
+proc width_of {list} {
+    global piece gap
+    set width [expr {-$gap}]
+    foreach id $list {
+        lassign [dict get [device_cell $piece($id,type) $piece($id,params)] bbox] x0 y0 x1 y1
+        set width [expr {$width + $x1 - $x0 + $gap}]
+    }
+    return $width
 }
 
 set rows {}
@@ -440,7 +487,7 @@ for {set r 0} {$r < 8} {incr r} {
     set list {}
     for {set c 0} {$c < 10} {incr c} { lappend list $cellof($r,$c) }
     set like [lindex $list 0]
-    lappend rows [list n [concat [dummy $like] [take $list] [dummy $like]]]
+    lappend rows [row1 n [concat [dummy $like] [take $list] [dummy $like]]]
 }
 
 # resistors: one row, mirror-symmetric about the centre; each side holds the first half of every resistor's
@@ -467,28 +514,95 @@ foreach pair $half {
     }
 }
 set like [lindex $left_side 0]
-set res_row [list r [concat [dummy $like] [dummy $like] [take $left_side] [take $right_side] [dummy $like] [dummy $like]]]
+set res_row [row1 r [concat [dummy $like] [dummy $like] [take $left_side] [take $right_side] [dummy $like] [dummy $like]]]
 
 # preamplifier input pairs: cross-quad of A and B in two rows, dummies at the ends
 set a1 [pieces xa/xpre/XM1]; set a2 [pieces xa/xpre/XM2]
 set b1 [pieces xb/xpre/XM1]; set b2 [pieces xb/xpre/XM2]
 set lower [list [lindex $a1 0] [lindex $b1 0] [lindex $a2 0] [lindex $b2 0] [lindex $a1 1] [lindex $b1 1] [lindex $a2 1] [lindex $b2 1]]
 set upper [list [lindex $b2 2] [lindex $a2 2] [lindex $b1 2] [lindex $a1 2] [lindex $b2 3] [lindex $a2 3] [lindex $b1 3] [lindex $a1 3]]
-set in_lower [list n [concat [dummy [lindex $a1 0]] [take $lower] [dummy [lindex $a1 0]]]]
-set in_upper [list n [concat [dummy [lindex $a1 0]] [take $upper] [dummy [lindex $a1 0]]]]
+set in_lower [row1 n [concat [dummy [lindex $a1 0]] [take $lower] [dummy [lindex $a1 0]]]]
+set in_upper [row1 n [concat [dummy [lindex $a1 0]] [take $upper] [dummy [lindex $a1 0]]]]
 
-# trim switches and logic, n-channel
-lappend rows [list n [mirrored [rest xa/xtrim n] {}]]
-# trim output switches and logic, p-channel
-lappend rows [list p [mirrored [rest xa/xtrim p] {}]]
-# preamplifier and latch, p-channel, with the race arbiter's in the middle
-lappend rows [list p [mirrored [concat [rest xa/xpre p] [rest xa/xlatch p]] [rest xrace p]]]
-# preamplifier (bias mirror, tail switches, logic) and latch, n-channel, with the race arbiter's in the middle
-lappend rows [list n [mirrored [concat [rest xa/xpre n] [rest xa/xlatch n]] [rest xrace n]]]
+# the pieces of one comparator's devices, by their names in the leaf cell
+proc named {prefix names} {
+    set out {}
+    foreach name $names { set out [concat $out [pieces $prefix/$name]] }
+    return $out
+}
 
+# the latch cores: the input pair, cross-coupled pairs, resets and x/y inverters of each comparator, mirror-
+# symmetric about the comparator's own axis (x side left in A), on two rows whose axes line up; B is A's
+# mirror image about the centre of the block
+set core_n_left {XM1 XM2 XM13 XM4}
+set core_p_left {XM10 XM8 XM12 XM6}
+set partner {XM13 XM15 XM2 XM3 XM4 XM5 XM1 XM1 XM12 XM14 XM10 XM11 XM8 XM9 XM6 XM7}
+proc core {left} {
+    global partner piece
+    set l {}
+    set r {}
+    foreach name $left {
+        set list [pieces xa/xlatch/$name]
+        set other [pieces xa/xlatch/[dict get $partner $name]]
+        if {$other eq $list} {
+            # one device split in two units, one on each side
+            set half [expr {[llength $list] / 2}]
+            set other [lrange $list $half end]
+            set list [lrange $list 0 [expr {$half - 1}]]
+        }
+        foreach id $list { set piece($id,flip) 0 }
+        foreach id $other { set piece($id,flip) 1 }
+        set l [concat $l $list]
+        set r [concat [lreverse $other] $r]
+    }
+    return [concat $l $r]
+}
+set core_n [core $core_n_left]
+set core_p [core $core_p_left]
+# beside each core: the done gate and one half of the set-reset stage on the x side, the other half on the
+# y side, so that xb and yb reach their gates over a few microns; the trim DAC's output switches lead the p row
+set left_n [named xa/xlatch {XM25 XM29 XM31 XM24 XM28 XM19 XM21 XM18}]
+set left_p [concat [named xa/xtrim {XM28 XM29 XM30 XM31}] [named xa/xlatch {XM23 XM27 XM30 XM22 XM26 XM17 XM20 XM16}]]
+set right_n [named xa/xlatch {XM34 XM38 XM35 XM39 XM41}]
+set right_p [named xa/xlatch {XM32 XM36 XM33 XM37 XM40}]
+set race_n [rest xrace n]
+set race_p [rest xrace p]
+set core_x 0
+foreach core [list $core_n $core_p] right [list $right_n $right_p] race [list $race_n $race_p] {
+    set need [expr {[width_of $race] / 2 + [u 2.0] + [width_of $right] + [u 2.0] + [width_of $core] / 2}]
+    set core_x [expr {max($core_x, $need)}]
+}
+set core_x [expr {int(ceil(double($core_x) / $trunk_pitch)) * $trunk_pitch}]
+proc latch_row {kind core left right race} {
+    global core_x
+    set wc [width_of $core]
+    set cl [expr {$core_x + $wc / 2 + [u 2.0] + [width_of $left] / 2}]
+    set cr [expr {$core_x - $wc / 2 - [u 2.0] - [width_of $right] / 2}]
+    set groups [list [list -$cl [take $left]] [list -$core_x [take $core]] [list -$cr [take $right]]]
+    lappend groups [list 0 [take $race]]
+    lappend groups [list $cr [take [mirror_of $right]]] [list $core_x [take [mirror_of $core]]] [list $cl [take [mirror_of $left]]]
+    return [row_groups $kind $groups]
+}
+set n_core [latch_row n $core_n $left_n $right_n $race_n]
+set p_core [latch_row p $core_p $left_p $right_p $race_p]
+# pairs of nets whose trunks mirror each other about a core's axis
+set trunk_pairs {}
+foreach cmp {xa xb} axis [list -$core_x $core_x] {
+    foreach {a b} {xlatch/x xlatch/y xlatch/p xlatch/q pp pn} {
+        lappend trunk_pairs [list $cmp/$a $cmp/$b $axis]
+    }
+}
+
+# trim switches and logic and the preamplifier's bias mirror, tail switches and logic, n-channel
+lappend rows [row1 n [mirrored [concat [rest xa/xtrim n] [rest xa/xpre n]] {}]]
+# trim and preamplifier logic and the preamplifier's load switches, p-channel
+lappend rows [row1 p [mirrored [concat [rest xa/xtrim p] [rest xa/xpre p]] {}]]
 lappend rows $res_row
+set r_in [llength $rows]
 lappend rows $in_lower
 lappend rows $in_upper
+lappend rows $n_core
+lappend rows $p_core
 
 # every piece must be placed
 foreach path $devices {
@@ -498,48 +612,34 @@ foreach path $devices {
 }
 
 # ---------------------------------------------------------------------------------------------------------
-# geometry of the rows (internal units)
-set gap [u 1.0]          ;# between neighbouring pieces
-set tap_gap [u 0.4]      ;# bottom channel to tap strip
-set tap_h [u 0.5]        ;# tap strip
-set dev_gap [u 0.8]      ;# tap strip to the lowest device
-set top_gap [u 0.6]      ;# highest device to the channel above
-set track_w [u 0.32]
-set power_w [u 0.8]
-set track_space [u 0.28]
-set channel_margin [u 0.3]
-set trunk_w [u 0.34]
-set trunk_pitch [u 0.7]
-set power_trunk_w [u 2.0]
-
-# x of every piece: rows centred on x = 0
+# x of every piece: each group of a row centred on its own x
 set nrows [llength $rows]
 set xmin 0
 set xmax 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] kind list
-    set width 0
+    lassign [lindex $rows $r] kind groups
     set height 0
-    foreach id $list {
-        set info [device_cell $piece($id,type) $piece($id,params)]
-        lassign [dict get $info bbox] x0 y0 x1 y1
-        set width [expr {$width + ($x1 - $x0) + $gap}]
-        set height [expr {max($height, $y1 - $y0)}]
-    }
-    set width [expr {$width - $gap}]
-    set x [expr {-($width / 2 / 10) * 10}]
-    set row($r,left) [expr {$x - [u 1.0]}]
-    foreach id $list {
-        set info [device_cell $piece($id,type) $piece($id,params)]
-        lassign [dict get $info bbox] x0 y0 x1 y1
-        # origin of the piece's cell, and its bottom edge relative to the row's device line
-        set piece($id,ox) [expr {$x - $x0}]
-        set piece($id,oy) [expr {-$y0}]
-        set piece($id,row) $r
-        set x [expr {$x + ($x1 - $x0) + $gap}]
+    set row($r,left) ""
+    foreach group $groups {
+        lassign $group centre list
+        set width [width_of $list]
+        set x [expr {$centre - $width / 2}]
+        if {$row($r,left) eq ""} { set row($r,left) [expr {$x - [u 1.0]}] }
+        foreach id $list {
+            set info [device_cell $piece($id,type) $piece($id,params)]
+            lassign [dict get $info bbox] x0 y0 x1 y1
+            # origin of the piece's cell, and its bottom edge relative to the row's device line
+            set piece($id,ox) [expr {$x - $x0}]
+            set piece($id,oy) [expr {-$y0}]
+            set piece($id,row) $r
+            set x [expr {$x + ($x1 - $x0) + $gap}]
+            set height [expr {max($height, $y1 - $y0)}]
+        }
     }
     set row($r,right) [expr {$x - $gap + [u 1.0]}]
     set row($r,height) $height
+    set row($r,list) {}
+    foreach group $groups { set row($r,list) [concat $row($r,list) [lindex $group 1]] }
     set xmin [expr {min($xmin, $row($r,left))}]
     set xmax [expr {max($xmax, $row($r,right))}]
 }
@@ -557,7 +657,8 @@ set power_x(VDD,right) [expr {$xmax + [u 6.0]}]
 set nch [expr {2 * $nrows}]
 for {set c 0} {$c < $nch} {incr c} { set stubs($c) {} }
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] kind list
+    set kind [lindex $rows $r 0]
+    set list $row($r,list)
     set row($r,bars) {}
     foreach id $list {
         lassign [piece_pins $id] pins bars
@@ -628,7 +729,6 @@ foreach net $allnets {
     lappend trunk_list [list $net $lo $hi]
 }
 # inp and inn: mirror images at both sides of the input array
-set r_in [expr {$nrows - 2}]
 set in_x [expr {max(-$row($r_in,left), $row($r_in,right)) + [u 1.0]}]
 set slot_in [expr {int(ceil(double($in_x) / $trunk_pitch))}]
 foreach {net slot} [list inp [expr {-$slot_in}] inn $slot_in] {
@@ -645,16 +745,50 @@ foreach item $trunk_list {
 set trunk_list [concat $first $later]
 set slot_min [expr {int(ceil(double($xmin + [u 1.0]) / $trunk_pitch))}]
 set slot_max [expr {int(floor(double($xmax - [u 1.0]) / $trunk_pitch))}]
+set pair_of [dict create]
+foreach item $trunk_list { set span([lindex $item 0]) [lrange $item 1 2] }
+foreach pair $trunk_pairs {
+    lassign $pair a b axis
+    if {![info exists span($a)] || ![info exists span($b)]} { continue }
+    dict set pair_of $a [list $b $axis]
+    dict set pair_of $b [list $a $axis]
+}
+proc want_slot {net} {
+    global chans stubs trunk_pitch
+    set xs {}
+    foreach c $chans($net) { foreach s $stubs($c) { if {[lindex $s 2] eq $net} { lappend xs [lindex $s 0] } } }
+    set xs [lsort -integer $xs]
+    return [expr {int(round(double([lindex $xs [expr {[llength $xs] / 2}]]) / $trunk_pitch))}]
+}
 foreach item $trunk_list {
     lassign $item net lo hi
+    if {[info exists trunk($net)]} { continue }
+    if {[dict exists $pair_of $net]} {
+        lassign [dict get $pair_of $net] other axis
+        lassign $span($other) lo2 hi2
+        set mid [expr {$axis / $trunk_pitch}]
+        set want [want_slot $net]
+        set slot ""
+        for {set d 0} {$d < 2000 && $slot eq ""} {incr d} {
+            foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
+                set s2 [expr {2 * $mid - $s}]
+                if {abs($s - $s2) < 2 || min($s, $s2) < $slot_min || max($s, $s2) > $slot_max} { continue }
+                if {[slot_free $s $lo $hi] && [slot_free $s2 $lo2 $hi2]} { set slot $s; break }
+            }
+        }
+        if {$slot eq ""} { error "no room for the trunks of $net and $other" }
+        set s2 [expr {2 * $mid - $slot}]
+        dict lappend trunk_slots $slot [list $lo $hi]
+        dict lappend trunk_slots $s2 [list $lo2 $hi2]
+        set trunk($net) [list [expr {$slot * $trunk_pitch}] $lo $hi]
+        set trunk($other) [list [expr {$s2 * $trunk_pitch}] $lo2 $hi2]
+        continue
+    }
     if {[dict exists $forced $net]} {
         set slot [dict get $forced $net]
         if {![slot_free $slot $lo $hi]} { error "trunk of $net collides" }
     } else {
-        set xs {}
-        foreach c $chans($net) { foreach s $stubs($c) { if {[lindex $s 2] eq $net} { lappend xs [lindex $s 0] } } }
-        set xs [lsort -integer $xs]
-        set want [expr {int(round(double([lindex $xs [expr {[llength $xs] / 2}]]) / $trunk_pitch))}]
+        set want [want_slot $net]
         set slot ""
         for {set d 0} {$d < 2000} {incr d} {
             foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
@@ -666,6 +800,15 @@ foreach item $trunk_list {
     }
     dict lappend trunk_slots $slot [list $lo $hi]
     set trunk($net) [list [expr {$slot * $trunk_pitch}] $lo $hi]
+}
+
+proc track_fits {intervals a b} {
+    global track_space
+    foreach iv $intervals {
+        lassign $iv c d
+        if {$c <= $b + $track_space && $a <= $d + $track_space} { return 0 }
+    }
+    return 1
 }
 
 # tracks: per channel, intervals packed from the row outwards, power first over the whole width
@@ -682,15 +825,28 @@ for {set c 0} {$c < $nch} {incr c} {
         lappend intervals [list $net $a $b]
     }
     set intervals [lsort -integer -index 1 $intervals]
-    set ends {}
+    set taken {}
     set assigned {}
     foreach item $intervals {
         lassign $item net a b
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] + $track_space >= $a} { incr t }
-        if {$t == [llength $ends]} { lappend ends $b } else { lset ends $t $b }
+        set t ""
+        if {[dict exists $pair_of $net]} {
+            set other [lindex [dict get $pair_of $net] 0]
+            if {[info exists track_of($c,$other)] && [track_fits [lindex $taken $track_of($c,$other)] $a $b]} {
+                set t $track_of($c,$other)
+            }
+        }
+        if {$t eq ""} {
+            for {set t 0} {$t < [llength $taken]} {incr t} {
+                if {[track_fits [lindex $taken $t] $a $b]} { break }
+            }
+        }
+        if {$t == [llength $taken]} { lappend taken {} }
+        lset taken $t [concat [lindex $taken $t] [list [list $a $b]]]
+        set track_of($c,$net) $t
         lappend assigned [list $net $t $a $b]
     }
+    set ends $taken
     set ntr [llength $ends]
     set power_here {}
     foreach net $power { if {[lsearch -exact $netsin($c) $net] >= 0} { lappend power_here $net } }
@@ -712,6 +868,10 @@ for {set c 0} {$c < $nch} {incr c} {
     if {$ch_h($c) < 2 * $channel_margin} { set ch_h($c) [expr {2 * $channel_margin}] }
 }
 
+for {set c 0} {$c < $nch} {incr c} {
+    puts "LAYOUT: channel $c: [llength $tracks($c)] tracks, [expr {$ch_h($c) / 200.0}] um"
+}
+
 # y of every channel and row
 set y 0
 for {set r 0} {$r < $nrows} {incr r} {
@@ -726,6 +886,10 @@ for {set r 0} {$r < $nrows} {incr r} {
     set ch_y1($c) [expr {$y + $ch_h($c)}]
     set y [expr {$y + $ch_h($c) + [u 0.6]}]
 }
+for {set r 0} {$r < $nrows} {incr r} {
+    puts "LAYOUT: row $r at y [expr {$row($r,y) / 200.0}] um, [expr {$row($r,height) / 200.0}] um high"
+}
+puts "LAYOUT: latch axes at x = +-[expr {$core_x / 200.0}] um"
 set ymin [expr {-[u 1.0]}]
 set ymax [expr {$y + [u 0.4]}]
 
@@ -743,8 +907,8 @@ box values 0 0 0 0
 
 set count 0
 for {set r 0} {$r < $nrows} {incr r} {
-    lassign [lindex $rows $r] kind list
-    foreach id $list {
+    set kind [lindex $rows $r 0]
+    foreach id $row($r,list) {
         set info [device_cell $piece($id,type) $piece($id,params)]
         lassign [dict get $info bbox] x0 y0 x1 y1
         set llx [expr {$piece($id,ox) + $x0}]
