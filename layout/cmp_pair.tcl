@@ -137,7 +137,8 @@ proc number {text} {
 # fingers {count width} of long-channel devices; short-channel ones are split into parallel units instead,
 # since the generator puts every other gate contact on top when the channel is short
 set split_nf {xpre/XM5 {1 4} xpre/XM6 {4 4} xpre/XM7 {12 4}}
-set split_units {xpre/XM9 {2 4} xlatch/XM1 {2 2} xlatch/XM2 {2 3} xlatch/XM3 {2 3}}
+set split_units {xpre/XM9 {2 4} xlatch/XM1 {2 2} xlatch/XM2 {2 3} xlatch/XM3 {2 3}
+    xlatch/XM26 {2 1.68} xlatch/XM27 {2 1.68} xlatch/XM36 {2 1.68} xlatch/XM37 {2 1.68}}
 set res_segments {xpre/XR1 2 xpre/XR2 2 xpre/XR3 2 xpre/XR4 2 xtrim/XR1 2 xtrim/XR3 2 xtrim/XR2 4 xtrim/XR4 4}
 set pieces_of [dict create]
 
@@ -559,39 +560,53 @@ proc core {left} {
 }
 set core_n [core $core_n_left]
 set core_p [core $core_p_left]
-# beside each core: the done gate and one half of the set-reset stage on the x side, the other half on the
-# y side, so that xb and yb reach their gates over a few microns; the trim DAC's output switches lead the p row
-set left_n [named xa/xlatch {XM25 XM29 XM31 XM24 XM28 XM19 XM21 XM18}]
-set left_p [concat [named xa/xtrim {XM28 XM29 XM30 XM31}] [named xa/xlatch {XM23 XM27 XM30 XM22 XM26 XM17 XM20 XM16}]]
-set right_n [named xa/xlatch {XM34 XM38 XM35 XM39 XM41}]
-set right_p [named xa/xlatch {XM32 XM36 XM33 XM37 XM40}]
+# above the cores: the done gate and the set-reset stage, the devices that xb drives left of the axis and those
+# that yb drives right of it, so that xb and yb stay short; the race arbiter between A and B
+# the trim DAC's output switches: the pp side left of the core, the pn side right of it
+set trim_l [named xa/xtrim {XM30 XM28}]
+set trim_r [named xa/xtrim {XM29 XM31}]
+foreach id $trim_r { set piece($id,flip) 1 }
+set sr_p_left [named xa/xlatch {XM30 XM27 XM23 XM26 XM32 XM16}]
+set sr_p_right [named xa/xlatch {XM17 XM20 XM22 XM36 XM33 XM37 XM40}]
+set sr_n_left [named xa/xlatch {XM31 XM29 XM25 XM28 XM34 XM18}]
+set sr_n_right [named xa/xlatch {XM19 XM21 XM24 XM38 XM35 XM39 XM41}]
 set race_n [rest xrace n]
 set race_p [rest xrace p]
 set core_x 0
-foreach core [list $core_n $core_p] right [list $right_n $right_p] race [list $race_n $race_p] {
-    set need [expr {[width_of $race] / 2 + [u 2.0] + [width_of $right] + [u 2.0] + [width_of $core] / 2}]
-    set core_x [expr {max($core_x, $need)}]
+foreach list [list $core_n $core_p] {
+    set core_x [expr {max($core_x, [width_of $list] / 2 + [u 2.0])}]
 }
+foreach right [list $sr_p_right $sr_n_right] race [list $race_p $race_n] {
+    set core_x [expr {max($core_x, [width_of $race] / 2 + [u 2.0] + [width_of $right] + [u 0.5])}]
+}
+set core_x [expr {max($core_x, [width_of $core_p] / 2 + [u 3.0] + [width_of $trim_r])}]
 set core_x [expr {int(ceil(double($core_x) / $trunk_pitch)) * $trunk_pitch}]
-proc latch_row {kind core left right race} {
+set trim_dx [expr {[width_of $core_p] / 2 + [u 1.5] + [width_of $trim_l] / 2}]
+set n_core [row_groups n [list [list -$core_x [take $core_n]] [list $core_x [take [mirror_of $core_n]]]]]
+set p_core [row_groups p [list [list [expr {-$core_x - $trim_dx}] [take $trim_l]] [list -$core_x [take $core_p]] \
+    [list [expr {-$core_x + $trim_dx}] [take $trim_r]] [list [expr {$core_x - $trim_dx}] [take [mirror_of $trim_r]]] \
+    [list $core_x [take [mirror_of $core_p]]] [list [expr {$core_x + $trim_dx}] [take [mirror_of $trim_l]]]]]
+proc sr_row {kind left right race} {
     global core_x
-    set wc [width_of $core]
-    set cl [expr {$core_x + $wc / 2 + [u 2.0] + [width_of $left] / 2}]
-    set cr [expr {$core_x - $wc / 2 - [u 2.0] - [width_of $right] / 2}]
-    set groups [list [list -$cl [take $left]] [list -$core_x [take $core]] [list -$cr [take $right]]]
-    lappend groups [list 0 [take $race]]
-    lappend groups [list $cr [take [mirror_of $right]]] [list $core_x [take [mirror_of $core]]] [list $cl [take [mirror_of $left]]]
+    set cl [expr {$core_x + [u 0.5] + [width_of $left] / 2}]
+    set cr [expr {$core_x - [u 0.5] - [width_of $right] / 2}]
+    set groups [list [list -$cl [take $left]] [list -$cr [take $right]] [list 0 [take $race]]]
+    lappend groups [list $cr [take [mirror_of $right]]] [list $cl [take [mirror_of $left]]]
     return [row_groups $kind $groups]
 }
-set n_core [latch_row n $core_n $left_n $right_n $race_n]
-set p_core [latch_row p $core_p $left_p $right_p $race_p]
+set p_sr [sr_row p $sr_p_left $sr_p_right $race_p]
+set n_sr [sr_row n $sr_n_left $sr_n_right $race_n]
 # pairs of nets whose trunks mirror each other about a core's axis
 set trunk_pairs {}
 foreach cmp {xa xb} axis [list -$core_x $core_x] {
-    foreach {a b} {xlatch/x xlatch/y xlatch/p xlatch/q pp pn} {
+    foreach {a b} {xlatch/x xlatch/y xlatch/p xlatch/q xlatch/xb xlatch/yb xtrim/busp xtrim/busn xtrim/mp xtrim/mn} {
         lappend trunk_pairs [list $cmp/$a $cmp/$b $axis]
     }
+    # the preamplifier outputs reach devices all over the block: their trunks close to the axis
+    lappend trunk_pairs [list $cmp/pp $cmp/pn $axis near]
 }
+# the latch clocks on the axes of their cores
+set axis_nets [list latch_a -$core_x latch_b $core_x]
 
 # trim switches and logic and the preamplifier's bias mirror, tail switches and logic, n-channel
 lappend rows [row1 n [mirrored [concat [rest xa/xtrim n] [rest xa/xpre n]] {}]]
@@ -603,6 +618,8 @@ lappend rows $in_lower
 lappend rows $in_upper
 lappend rows $n_core
 lappend rows $p_core
+lappend rows $p_sr
+lappend rows $n_sr
 
 # every piece must be placed
 foreach path $devices {
@@ -734,6 +751,9 @@ set slot_in [expr {int(ceil(double($in_x) / $trunk_pitch))}]
 foreach {net slot} [list inp [expr {-$slot_in}] inn $slot_in] {
     dict set forced $net $slot
 }
+foreach {net x} $axis_nets {
+    dict set forced $net [expr {$x / $trunk_pitch}]
+}
 set trunk_list [lsort -command {apply {{a b} {
     expr {([lindex $b 2] - [lindex $b 1]) - ([lindex $a 2] - [lindex $a 1])}}}} $trunk_list]
 # the forced ones first
@@ -750,8 +770,8 @@ foreach item $trunk_list { set span([lindex $item 0]) [lrange $item 1 2] }
 foreach pair $trunk_pairs {
     lassign $pair a b axis
     if {![info exists span($a)] || ![info exists span($b)]} { continue }
-    dict set pair_of $a [list $b $axis]
-    dict set pair_of $b [list $a $axis]
+    dict set pair_of $a [list $b $axis [lindex $pair 3]]
+    dict set pair_of $b [list $a $axis [lindex $pair 3]]
 }
 proc want_slot {net} {
     global chans stubs trunk_pitch
@@ -760,14 +780,37 @@ proc want_slot {net} {
     set xs [lsort -integer $xs]
     return [expr {int(round(double([lindex $xs [expr {[llength $xs] / 2}]]) / $trunk_pitch))}]
 }
+proc set_trunk {net slot} {
+    global trunk trunk_slots trunk_pitch span
+    lassign $span($net) lo hi
+    dict lappend trunk_slots $slot [list $lo $hi]
+    set trunk($net) [list [expr {$slot * $trunk_pitch}] $lo $hi]
+}
+# A's and B's own nets: xa/NAME and xb/NAME
+proc counterpart {net} {
+    if {[regsub {^xa/} $net xb/ other] || [regsub {^xb/} $net xa/ other]} { return $other }
+    set ports {latch_a latch_b mod_a mod_b ln_a ln_b half_a half_b ibias_a ibias_b iref_a iref_b da db
+               da_n db_n done_a done_b code_a4 code_b4 code_a3 code_b3 code_a2 code_b2 code_a1 code_b1 code_a0 code_b0}
+    foreach {a b} $ports {
+        if {$net eq $a} { return $b }
+        if {$net eq $b} { return $a }
+    }
+    return ""
+}
 foreach item $trunk_list {
     lassign $item net lo hi
     if {[info exists trunk($net)]} { continue }
+    set done {}
     if {[dict exists $pair_of $net]} {
-        lassign [dict get $pair_of $net] other axis
+        lassign [dict get $pair_of $net] other axis how
         lassign $span($other) lo2 hi2
-        set mid [expr {$axis / $trunk_pitch}]
-        set want [want_slot $net]
+        if {$how eq "near"} {
+            set mid [expr {$axis / $trunk_pitch}]
+            set want [expr {$mid - 2}]
+        } else {
+            set mid [expr {$axis / $trunk_pitch}]
+            set want [want_slot $net]
+        }
         set slot ""
         for {set d 0} {$d < 2000 && $slot eq ""} {incr d} {
             foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
@@ -777,29 +820,42 @@ foreach item $trunk_list {
             }
         }
         if {$slot eq ""} { error "no room for the trunks of $net and $other" }
-        set s2 [expr {2 * $mid - $slot}]
-        dict lappend trunk_slots $slot [list $lo $hi]
-        dict lappend trunk_slots $s2 [list $lo2 $hi2]
-        set trunk($net) [list [expr {$slot * $trunk_pitch}] $lo $hi]
-        set trunk($other) [list [expr {$s2 * $trunk_pitch}] $lo2 $hi2]
-        continue
-    }
-    if {[dict exists $forced $net]} {
-        set slot [dict get $forced $net]
-        if {![slot_free $slot $lo $hi]} { error "trunk of $net collides" }
+        set_trunk $net $slot
+        set_trunk $other [expr {2 * $mid - $slot}]
+        lappend done $net $slot $other [expr {2 * $mid - $slot}]
     } else {
-        set want [want_slot $net]
-        set slot ""
-        for {set d 0} {$d < 2000} {incr d} {
-            foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
-                if {$s >= $slot_min && $s <= $slot_max && [slot_free $s $lo $hi]} { set slot $s; break }
+        if {[dict exists $forced $net]} {
+            set slot [dict get $forced $net]
+            if {![slot_free $slot $lo $hi]} { error "trunk of $net collides" }
+        } else {
+            set want [want_slot $net]
+            set slot ""
+            for {set d 0} {$d < 2000} {incr d} {
+                foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
+                    if {$s >= $slot_min && $s <= $slot_max && [slot_free $s $lo $hi]} { set slot $s; break }
+                }
+                if {$slot ne ""} { break }
             }
-            if {$slot ne ""} { break }
+            if {$slot eq ""} { error "no room for the trunk of $net" }
         }
-        if {$slot eq ""} { error "no room for the trunk of $net" }
+        set_trunk $net $slot
+        lappend done $net $slot
     }
-    dict lappend trunk_slots $slot [list $lo $hi]
-    set trunk($net) [list [expr {$slot * $trunk_pitch}] $lo $hi]
+    # the other comparator's same nets at the mirror image, where that is free
+    set mirrored {}
+    foreach {n slot} $done {
+        set m [counterpart $n]
+        if {$m eq "" || [info exists trunk($m)] || ![info exists span($m)]} { set mirrored {}; break }
+        lassign $span($m) mlo mhi
+        if {![slot_free [expr {-$slot}] $mlo $mhi]} { set mirrored {}; break }
+        lappend mirrored $m [expr {-$slot}]
+    }
+    foreach {m slot} $mirrored { set_trunk $m $slot }
+}
+
+foreach net [lsort [array names trunk]] {
+    lassign $trunk($net) x lo hi
+    puts "TRUNK $net [expr {$x / 200.0}] $lo $hi"
 }
 
 proc track_fits {intervals a b} {
@@ -824,7 +880,39 @@ for {set c 0} {$c < $nch} {incr c} {
         set b [expr {[tcl::mathfunc::max {*}$xs] + [u 0.25]}]
         lappend intervals [list $net $a $b]
     }
-    set intervals [lsort -integer -index 1 $intervals]
+    # those across the middle first, then the left half from its left end and the right half from its right
+    # end, so that mirror-image nets of A and B get mirror-image tracks
+    set iv_across {}
+    set iv_left {}
+    set iv_right {}
+    foreach item $intervals {
+        lassign $item net a b
+        if {$b < 0} {
+            lappend iv_left $item
+        } elseif {$a > 0} {
+            lappend iv_right [list $net $a $b [expr {-$b}]]
+        } else {
+            lappend iv_across $item
+        }
+    }
+    set intervals [concat [lsort -integer -index 1 $iv_across] [lsort -integer -index 1 $iv_left] \
+                          [lmap item [lsort -integer -index 3 $iv_right] {lrange $item 0 2}]]
+    # the preamplifier outputs nearest the row and the latch clocks next to them: neither then runs beside
+    # one latch node of a comparator and not the other
+    set first {}
+    set second {}
+    set others {}
+    foreach item $intervals {
+        set net [lindex $item 0]
+        if {[regexp {^x[ab]/p[pn]$} $net]} {
+            lappend first $item
+        } elseif {[regexp {^latch_[ab]$} $net]} {
+            lappend second $item
+        } else {
+            lappend others $item
+        }
+    }
+    set intervals [concat $first $second $others]
     set taken {}
     set assigned {}
     foreach item $intervals {
