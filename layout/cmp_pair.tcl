@@ -137,7 +137,7 @@ proc number {text} {
 # fingers {count width} of long-channel devices; short-channel ones are split into parallel units instead,
 # since the generator puts every other gate contact on top when the channel is short
 set split_nf {xpre/XM5 {1 4} xpre/XM6 {4 4} xpre/XM7 {12 4}}
-set split_units {xpre/XM9 {2 4} xlatch/XM1 {2 2} xlatch/XM2 {2 3} xlatch/XM3 {2 3}
+set split_units {xpre/XM9 {2 4} xlatch/XM1 {2 2} xlatch/XM2 {3 2} xlatch/XM3 {3 2}
     xlatch/XM26 {2 1.68} xlatch/XM27 {2 1.68} xlatch/XM36 {2 1.68} xlatch/XM37 {2 1.68}}
 set res_segments {xpre/XR1 2 xpre/XR2 2 xpre/XR3 2 xpre/XR4 2 xtrim/XR1 2 xtrim/XR3 2 xtrim/XR2 4 xtrim/XR4 4}
 set pieces_of [dict create]
@@ -374,14 +374,15 @@ proc piece_pins {id} {
 # ---------------------------------------------------------------------------------------------------------
 # geometry (internal units)
 set gap [u 1.0]          ;# between neighbouring pieces
-set tap_gap [u 0.4]      ;# bottom channel to tap strip
+set tap_gap [u 0.25]     ;# bottom channel to tap strip
 set tap_h [u 0.5]        ;# tap strip
-set dev_gap [u 0.8]      ;# tap strip to the lowest device
-set top_gap [u 0.6]      ;# highest device to the channel above
+set dev_gap [u 0.45]     ;# tap strip to the lowest device (resistors: res_gap)
+set res_gap [u 0.8]
+set top_gap [u 0.4]      ;# highest device to the channel above
 set track_w [u 0.32]
 set power_w [u 0.8]
 set track_space [u 0.28]
-set channel_margin [u 0.3]
+set channel_margin [u 0.15]
 set trunk_w [u 0.34]
 set trunk_pitch [u 0.7]
 set power_trunk_w [u 2.0]
@@ -694,7 +695,8 @@ for {set r 0} {$r < $nrows} {incr r} {
     # the tap strip reaches the channel below at both ends
     set tapnet [expr {$kind eq "p" ? "VDD" : "VSS"}]
     set row($r,tapnet) $tapnet
-    set ytap [expr {-$dev_gap - $tap_h / 2}]
+    set row($r,dev_gap) [expr {$kind eq "r" ? $res_gap : $dev_gap}]
+    set ytap [expr {-$row($r,dev_gap) - $tap_h / 2}]
     lappend stubs([expr {2 * $r}]) [list [expr {$row($r,left) + [u 0.5]}] $ytap $tapnet]
     lappend stubs([expr {2 * $r}]) [list [expr {$row($r,right) - [u 0.5]}] $ytap $tapnet]
 }
@@ -940,18 +942,19 @@ for {set c 0} {$c < $nch} {incr c} {
     foreach net $power { if {[lsearch -exact $netsin($c) $net] >= 0} { lappend power_here $net } }
     set height [expr {2 * $channel_margin}]
     # offsets from the edge of the channel nearest the row
+    # signal tracks nearest the row, the power tracks beyond them
     set offset $channel_margin
+    foreach item $assigned {
+        lassign $item net t a b
+        lappend tracks($c) [list $net [expr {$offset + $t * ($track_w + $track_space) + $track_w / 2}] $track_w $a $b]
+    }
+    set offset [expr {$offset + $ntr * ($track_w + $track_space)}]
     foreach net $power_here {
         set x0 [expr {$power_x($net,left) - $power_trunk_w / 2 - [u 0.25]}]
         set x1 [expr {$power_x($net,right) + $power_trunk_w / 2 + [u 0.25]}]
         lappend tracks($c) [list $net [expr {$offset + $power_w / 2}] $power_w $x0 $x1]
         set offset [expr {$offset + $power_w + $track_space}]
     }
-    foreach item $assigned {
-        lassign $item net t a b
-        lappend tracks($c) [list $net [expr {$offset + $t * ($track_w + $track_space) + $track_w / 2}] $track_w $a $b]
-    }
-    set offset [expr {$offset + $ntr * ($track_w + $track_space)}]
     set ch_h($c) [expr {$offset - $track_space + $channel_margin}]
     if {$ch_h($c) < 2 * $channel_margin} { set ch_h($c) [expr {2 * $channel_margin}] }
 }
@@ -966,13 +969,13 @@ for {set r 0} {$r < $nrows} {incr r} {
     set c [expr {2 * $r}]
     set ch_y0($c) $y
     set ch_y1($c) [expr {$y + $ch_h($c)}]
-    set y [expr {$y + $ch_h($c) + $tap_gap + $tap_h + $dev_gap}]
+    set y [expr {$y + $ch_h($c) + $tap_gap + $tap_h + $row($r,dev_gap)}]
     set row($r,y) $y
     set y [expr {$y + $row($r,height) + $top_gap}]
     set c [expr {2 * $r + 1}]
     set ch_y0($c) $y
     set ch_y1($c) [expr {$y + $ch_h($c)}]
-    set y [expr {$y + $ch_h($c) + [u 0.6]}]
+    set y [expr {$y + $ch_h($c) + [u 0.3]}]
 }
 for {set r 0} {$r < $nrows} {incr r} {
     puts "LAYOUT: row $r at y [expr {$row($r,y) / 200.0}] um, [expr {$row($r,height) / 200.0}] um high"
@@ -1012,8 +1015,8 @@ for {set r 0} {$r < $nrows} {incr r} {
         rect metal1 $x0 [expr {$row($r,y) + $y0}] $x1 [expr {$row($r,y) + $y1}]
     }
     # tap strip
-    set ty0 [expr {$row($r,y) - $dev_gap - $tap_h}]
-    set ty1 [expr {$row($r,y) - $dev_gap}]
+    set ty0 [expr {$row($r,y) - $row($r,dev_gap) - $tap_h}]
+    set ty1 [expr {$row($r,y) - $row($r,dev_gap)}]
     set tx0 $row($r,left)
     set tx1 $row($r,right)
     if {$kind eq "p"} { set diff nsd; set cont nsc } else { set diff psd; set cont psc }
