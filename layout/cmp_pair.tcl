@@ -901,20 +901,27 @@ for {set c 0} {$c < $nch} {incr c} {
                           [lmap item [lsort -integer -index 3 $iv_right] {lrange $item 0 2}]]
     # the preamplifier outputs nearest the row and the latch clocks next to them: neither then runs beside
     # one latch node of a comparator and not the other
+    # and where a latch's x and y both cross its axis (the gates of the cross-coupled pairs), the clock runs
+    # between them, x nearer the n row and y nearer the p row
     set first {}
-    set second {}
+    set order [expr {[lindex $rows [expr {$c / 2}] 0] eq "p" ? {y clock x} : {x clock y}}]
+    foreach kind $order { set bykind($kind) {} }
     set others {}
     foreach item $intervals {
         set net [lindex $item 0]
         if {[regexp {^x[ab]/p[pn]$} $net]} {
             lappend first $item
         } elseif {[regexp {^latch_[ab]$} $net]} {
-            lappend second $item
+            lappend bykind(clock) $item
+        } elseif {[regexp {^x[ab]/xlatch/([xy])$} $net -> which]} {
+            lappend bykind($which) $item
         } else {
             lappend others $item
         }
     }
-    set intervals [concat $first $second $others]
+    set intervals $first
+    foreach kind $order { set intervals [concat $intervals $bykind($kind)] }
+    set intervals [concat $intervals $others]
     set taken {}
     set assigned {}
     foreach item $intervals {
