@@ -428,8 +428,13 @@ proc mirrored {a_list middle} {
 proc mirror_of {a_list} {
     global piece
     set b_list {}
+    set race {xrace/XM1 xrace/XM5 xrace/XM2 xrace/XM6 xrace/XM3 xrace/XM7 xrace/XM4 xrace/XM8}
     foreach id [lreverse $a_list] {
-        regsub {^xa/} $id xb/ other
+        if {![regsub {^xa/} $id xb/ other]} {
+            # the race arbiter's done_a half against its done_b half
+            regexp {^([^#]*)(#.*)$} $id -> path unit
+            set other [dict get $race $path]$unit
+        }
         set piece($other,flip) [expr {!$piece($id,flip)}]
         lappend b_list $other
     }
@@ -568,11 +573,12 @@ set trim_l [named xa/xtrim {XM30 XM28}]
 set trim_r [named xa/xtrim {XM29 XM31}]
 foreach id $trim_r { set piece($id,flip) 1 }
 set sr_p_left [named xa/xlatch {XM30 XM27 XM23 XM26 XM32 XM16}]
-set sr_p_right [named xa/xlatch {XM17 XM20 XM22 XM36 XM33 XM37 XM40}]
+# the race arbiter's done_a half beside A's done gate (B's mirror image beside B's), the rest in the middle
+set sr_p_right [concat [named xa/xlatch {XM17 XM20 XM22 XM36}] [named xrace {XM1 XM2}] [named xa/xlatch {XM33 XM37 XM40}]]
 set sr_n_left [named xa/xlatch {XM31 XM29 XM25 XM28 XM34 XM18}]
-set sr_n_right [named xa/xlatch {XM19 XM21 XM24 XM38 XM35 XM39 XM41}]
-set race_n [rest xrace n]
-set race_p [rest xrace p]
+set sr_n_right [concat [named xa/xlatch {XM19 XM21 XM24 XM38}] [named xrace {XM3 XM4}] [named xa/xlatch {XM35 XM39 XM41}]]
+set race_n [named xrace {XM11 XM12 XM15 XM16 XM18}]
+set race_p [named xrace {XM9 XM10 XM13 XM14 XM17}]
 set core_x 0
 foreach list [list $core_n $core_p] {
     set core_x [expr {max($core_x, [width_of $list] / 2 + [u 2.0])}]
