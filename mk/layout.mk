@@ -22,3 +22,12 @@ $(PAIR_LVS): spice/cmp_pair.spice spice/comparator.spice $(PAIR_LEAVES)
 	{ echo "* cmp_pair for LVS: spice/cmp_pair.spice, spice/comparator.spice and the leaf netlists, no cw_* estimates"; \
 	  for file in spice/cmp_pair.spice spice/comparator.spice; do sed '/^\* wire estimate$$/d; /^cw_/d' $$file; done; \
 	  for file in $(PAIR_LEAVES); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$file; done; } > $@
+
+# a small picture of the drawn pair for the documentation (KLayout, with the Python that carries its module)
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)
+layout-png: doc/img/cmp_pair.png
+
+doc/img/cmp_pair.png: $(PAIR_GDS) scripts/layout_png.py
+	@mkdir -p doc/img
+	$(LAYOUT_PYTHON) scripts/layout_png.py $(PAIR_GDS) cmp_pair $@ 800
+	@test $$(stat -c %s $@) -lt 200000
