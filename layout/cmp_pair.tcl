@@ -861,11 +861,6 @@ foreach item $trunk_list {
     foreach {m slot} $mirrored { set_trunk $m $slot }
 }
 
-foreach net [lsort [array names trunk]] {
-    lassign $trunk($net) x lo hi
-    puts "TRUNK $net [expr {$x / 200.0}] $lo $hi"
-}
-
 proc track_fits {intervals a b} {
     global track_space
     foreach iv $intervals {
@@ -925,7 +920,13 @@ for {set c 0} {$c < $nch} {incr c} {
             lappend others $item
         }
     }
-    set intervals $first
+    # inp and inn: inp nearer the lower row of the input array, inn nearer the upper one
+    set inputs {}
+    foreach net [expr {$c == 2 * $r_in ? {inp inn} : {inn inp}}] {
+        foreach item $others { if {[lindex $item 0] eq $net} { lappend inputs $item } }
+    }
+    set others [lmap item $others {expr {[lindex $item 0] in {inp inn} ? [continue] : $item}}]
+    set intervals [concat $inputs $first]
     foreach kind $order { set intervals [concat $intervals $bykind($kind)] }
     set intervals [concat $intervals $others]
     set taken {}
