@@ -740,6 +740,14 @@ proc slot_free {slot lo hi} {
     }
     return 1
 }
+# a rough height of each channel's middle, before the tracks are known, to send each port to its nearer edge
+set y_est 0
+for {set r 0} {$r < $nrows} {incr r} {
+    set c_mid([expr {2 * $r}]) [expr {$y_est + [u 2.0]}]
+    set y_est [expr {$y_est + [u 4.0] + $tap_gap + $tap_h + $row($r,dev_gap) + $row($r,height) + $top_gap}]
+    set c_mid([expr {2 * $r + 1}]) [expr {$y_est + [u 2.0]}]
+    set y_est [expr {$y_est + [u 4.0]}]
+}
 set forced [dict create]
 set trunk_list {}
 foreach net $allnets {
@@ -749,7 +757,7 @@ foreach net $allnets {
     set isport [expr {[lsearch -exact $ports $net] >= 0}]
     if {$lo == $hi && !$isport} { continue }
     if {$isport} {
-        if {$lo > $nch - 1 - $hi} { set hi $nch } else { set lo -1 }
+        if {$c_mid($lo) > $y_est - $c_mid($hi)} { set hi $nch } else { set lo -1 }
     }
     lappend trunk_list [list $net $lo $hi]
 }
