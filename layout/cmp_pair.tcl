@@ -512,12 +512,15 @@ foreach pair $half {
     foreach path $pair {
         set list [pieces $path]
         set k [llength $list]
-        # segments 1..k/2 on the left from the outside in, k/2+1..k on the right from the inside out
+        # A's segments 1..k/2 on the left from the outside in, k/2+1..k on the right from the inside out
         if {![info exists used($path)]} { set used($path) 0 }
         set i $used($path)
         incr used($path)
+        set j [expr {$k - 1 - $i}]
+        # B's chains run the other way, so that each comparator's ends lie on its own side
+        if {[string match xb/* $path]} { lassign [list $i $j] j i }
         lappend left_side [lindex $list $i]
-        set right_side [linsert $right_side 0 [lindex $list [expr {$k - 1 - $i}]]]
+        set right_side [linsert $right_side 0 [lindex $list $j]]
     }
 }
 set like [lindex $left_side 0]
@@ -918,8 +921,10 @@ for {set c 0} {$c < $nch} {incr c} {
     set others {}
     foreach item $intervals {
         set net [lindex $item 0]
-        if {[regexp {^x[ab]/p[pn]$} $net]} {
-            lappend first $item
+        if {[regexp {^x([ab])/p([pn])$} $net -> cmp which]} {
+            # pp nearer the row than pn above the lower row of the input array, pn nearer above the upper one
+            set rank [expr {($which eq "n") ^ ($c == 2 * $r_in + 3)}]
+            lappend first [list $rank $item]
         } elseif {[regexp {^latch_[ab]$} $net]} {
             lappend bykind(clock) $item
         } elseif {[regexp {^x[ab]/xlatch/([xy])$} $net -> which]} {
@@ -934,6 +939,7 @@ for {set c 0} {$c < $nch} {incr c} {
         foreach item $others { if {[lindex $item 0] eq $net} { lappend inputs $item } }
     }
     set others [lmap item $others {expr {[lindex $item 0] in {inp inn} ? [continue] : $item}}]
+    set first [lmap pair [lsort -integer -index 0 $first] {lindex $pair 1}]
     set intervals [concat $inputs $first]
     foreach kind $order { set intervals [concat $intervals $bykind($kind)] }
     set intervals [concat $intervals $others]
