@@ -575,19 +575,39 @@ set core_p [core $core_p_left]
 set trim_l [named xa/xtrim {XM30 XM28}]
 set trim_r [named xa/xtrim {XM29 XM31}]
 foreach id $trim_r { set piece($id,flip) 1 }
-set sr_p_left [named xa/xlatch {XM30 XM27 XM23 XM26 XM32 XM16}]
-# the race arbiter's done_a half beside A's done gate (B's mirror image beside B's), the rest in the middle
-set sr_p_right [concat [named xa/xlatch {XM17 XM20 XM22 XM36}] [named xrace {XM1 XM2}] [named xa/xlatch {XM33 XM37 XM40}]]
-set sr_n_left [named xa/xlatch {XM31 XM29 XM25 XM28 XM34 XM18}]
-set sr_n_right [concat [named xa/xlatch {XM19 XM21 XM24 XM38}] [named xrace {XM3 XM4}] [named xa/xlatch {XM35 XM39 XM41}]]
+# the set-reset stage and done gate: the devices that xb drives left of the axis and their mirror images, those
+# that yb drives, right of it, so that xb and yb stay short and alike; the done gate's inverter on the axis and
+# the race arbiter's done_a half beyond the right side (B's mirror image beside B's), the rest of it in the middle
+proc sr_side {left} {
+    global piece
+    set partner {XM30 XM40 XM27 XM37 XM23 XM33 XM32 XM22 XM26 XM36 XM16 XM17
+                 XM31 XM41 XM29 XM39 XM25 XM35 XM34 XM24 XM28 XM38 XM18 XM19}
+    set l {}
+    set r {}
+    foreach name $left {
+        set list [pieces xa/xlatch/$name]
+        set other [pieces xa/xlatch/[dict get $partner $name]]
+        foreach id $list { set piece($id,flip) 0 }
+        foreach id $other { set piece($id,flip) 1 }
+        set l [concat $l $list]
+        set r [concat [lreverse $other] $r]
+    }
+    return [list $l $r]
+}
+lassign [sr_side {XM30 XM27 XM23 XM32 XM26 XM16}] sr_p_left sr_p_right
+lassign [sr_side {XM31 XM29 XM25 XM34 XM28 XM18}] sr_n_left sr_n_right
+set sr_p_mid [named xa/xlatch XM20]
+set sr_n_mid [named xa/xlatch XM21]
+set sr_p_right [concat $sr_p_right [named xrace {XM1 XM2}]]
+set sr_n_right [concat $sr_n_right [named xrace {XM3 XM4}]]
 set race_n [named xrace {XM11 XM12 XM15 XM16 XM18}]
 set race_p [named xrace {XM9 XM10 XM13 XM14 XM17}]
 set core_x 0
 foreach list [list $core_n $core_p] {
     set core_x [expr {max($core_x, [width_of $list] / 2 + [u 2.0])}]
 }
-foreach right [list $sr_p_right $sr_n_right] race [list $race_p $race_n] {
-    set core_x [expr {max($core_x, [width_of $race] / 2 + [u 2.0] + [width_of $right] + [u 0.5])}]
+foreach right [list $sr_p_right $sr_n_right] mid [list $sr_p_mid $sr_n_mid] race [list $race_p $race_n] {
+    set core_x [expr {max($core_x, [width_of $race] / 2 + [u 2.0] + [width_of $right] + $gap + [width_of $mid] / 2)}]
 }
 set core_x [expr {max($core_x, [width_of $core_p] / 2 + [u 3.0] + [width_of $trim_r])}]
 set core_x [expr {int(ceil(double($core_x) / $trunk_pitch)) * $trunk_pitch}]
@@ -596,16 +616,17 @@ set n_core [row_groups n [list [list -$core_x [take $core_n]] [list $core_x [tak
 set p_core [row_groups p [list [list [expr {-$core_x - $trim_dx}] [take $trim_l]] [list -$core_x [take $core_p]] \
     [list [expr {-$core_x + $trim_dx}] [take $trim_r]] [list [expr {$core_x - $trim_dx}] [take [mirror_of $trim_r]]] \
     [list $core_x [take [mirror_of $core_p]]] [list [expr {$core_x + $trim_dx}] [take [mirror_of $trim_l]]]]]
-proc sr_row {kind left right race} {
-    global core_x
-    set cl [expr {$core_x + [u 0.5] + [width_of $left] / 2}]
-    set cr [expr {$core_x - [u 0.5] - [width_of $right] / 2}]
-    set groups [list [list -$cl [take $left]] [list -$cr [take $right]] [list 0 [take $race]]]
-    lappend groups [list $cr [take [mirror_of $right]]] [list $cl [take [mirror_of $left]]]
+proc sr_row {kind left mid right race} {
+    global core_x gap
+    set half [expr {[width_of $mid] / 2 + $gap}]
+    set cl [expr {$core_x + $half + [width_of $left] / 2}]
+    set cr [expr {$core_x - $half - [width_of $right] / 2}]
+    set groups [list [list -$cl [take $left]] [list -$core_x [take $mid]] [list -$cr [take $right]] [list 0 [take $race]]]
+    lappend groups [list $cr [take [mirror_of $right]]] [list $core_x [take [mirror_of $mid]]] [list $cl [take [mirror_of $left]]]
     return [row_groups $kind $groups]
 }
-set p_sr [sr_row p $sr_p_left $sr_p_right $race_p]
-set n_sr [sr_row n $sr_n_left $sr_n_right $race_n]
+set p_sr [sr_row p $sr_p_left $sr_p_mid $sr_p_right $race_p]
+set n_sr [sr_row n $sr_n_left $sr_n_mid $sr_n_right $race_n]
 # pairs of nets whose trunks mirror each other about a core's axis
 set trunk_pairs {}
 foreach cmp {xa xb} axis [list -$core_x $core_x] {
@@ -816,60 +837,67 @@ proc counterpart {net} {
     }
     return ""
 }
+# a group of trunks {net slot ...} fits when every slot is free and no two of its own overlapping trunks touch
+proc group_fits {group} {
+    global span slot_min slot_max
+    foreach {net slot} $group {
+        lassign $span($net) lo hi
+        if {$slot < $slot_min || $slot > $slot_max || ![slot_free $slot $lo $hi]} { return 0 }
+        # each comparator's own nets stay on its own half of the block
+        if {([string match xa/* $net] && $slot > -1) || ([string match xb/* $net] && $slot < 1)} { return 0 }
+    }
+    foreach {n1 s1} $group {
+        foreach {n2 s2} $group {
+            if {$n1 eq $n2} { continue }
+            lassign $span($n1) a1 b1
+            lassign $span($n2) a2 b2
+            if {abs($s1 - $s2) < 2 && $a1 <= $b2 && $a2 <= $b1} { return 0 }
+        }
+    }
+    return 1
+}
+# the group that a candidate slot gives: the net, its partner about an axis, and the other comparator's
+# counterparts at the mirror image (where wanted)
+proc candidate {net slot mirror} {
+    global pair_of trunk_pitch span trunk
+    set group [list $net $slot]
+    if {[dict exists $pair_of $net]} {
+        lassign [dict get $pair_of $net] other axis how
+        lappend group $other [expr {2 * $axis / $trunk_pitch - $slot}]
+    }
+    if {$mirror} {
+        foreach {n s} $group {
+            set m [counterpart $n]
+            if {$m ne "" && [info exists span($m)] && ![info exists trunk($m)]} { lappend group $m [expr {-$s}] }
+        }
+    }
+    return $group
+}
 foreach item $trunk_list {
     lassign $item net lo hi
     if {[info exists trunk($net)]} { continue }
-    set done {}
-    if {[dict exists $pair_of $net]} {
-        lassign [dict get $pair_of $net] other axis how
-        lassign $span($other) lo2 hi2
-        if {$how eq "near"} {
-            set mid [expr {$axis / $trunk_pitch}]
-            set want [expr {$mid - 2}]
-        } else {
-            set mid [expr {$axis / $trunk_pitch}]
-            set want [want_slot $net]
-        }
-        set slot ""
-        for {set d 0} {$d < 2000 && $slot eq ""} {incr d} {
-            foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
-                set s2 [expr {2 * $mid - $s}]
-                if {abs($s - $s2) < 2 || min($s, $s2) < $slot_min || max($s, $s2) > $slot_max} { continue }
-                if {[slot_free $s $lo $hi] && [slot_free $s2 $lo2 $hi2]} { set slot $s; break }
-            }
-        }
-        if {$slot eq ""} { error "no room for the trunks of $net and $other" }
-        set_trunk $net $slot
-        set_trunk $other [expr {2 * $mid - $slot}]
-        lappend done $net $slot $other [expr {2 * $mid - $slot}]
+    if {[dict exists $forced $net]} {
+        set group [candidate $net [dict get $forced $net] 0]
+        if {![group_fits $group]} { error "trunk of $net collides" }
     } else {
-        if {[dict exists $forced $net]} {
-            set slot [dict get $forced $net]
-            if {![slot_free $slot $lo $hi]} { error "trunk of $net collides" }
+        if {[dict exists $pair_of $net] && [lindex [dict get $pair_of $net] 2] eq "near"} {
+            set want [expr {[lindex [dict get $pair_of $net] 1] / $trunk_pitch - 2}]
         } else {
             set want [want_slot $net]
-            set slot ""
-            for {set d 0} {$d < 2000} {incr d} {
-                foreach s [list [expr {$want + $d}] [expr {$want - $d}]] {
-                    if {$s >= $slot_min && $s <= $slot_max && [slot_free $s $lo $hi]} { set slot $s; break }
-                }
-                if {$slot ne ""} { break }
-            }
-            if {$slot eq ""} { error "no room for the trunk of $net" }
         }
-        set_trunk $net $slot
-        lappend done $net $slot
+        set group ""
+        foreach mirror {1 0} {
+            for {set d 0} {$d < 2000 && $group eq ""} {incr d} {
+                foreach slot [list [expr {$want + $d}] [expr {$want - $d}]] {
+                    set try [candidate $net $slot $mirror]
+                    if {[group_fits $try]} { set group $try; break }
+                }
+            }
+            if {$group ne ""} { break }
+        }
+        if {$group eq ""} { error "no room for the trunk of $net" }
     }
-    # the other comparator's same nets at the mirror image, where that is free
-    set mirrored {}
-    foreach {n slot} $done {
-        set m [counterpart $n]
-        if {$m eq "" || [info exists trunk($m)] || ![info exists span($m)]} { set mirrored {}; break }
-        lassign $span($m) mlo mhi
-        if {![slot_free [expr {-$slot}] $mlo $mhi]} { set mirrored {}; break }
-        lappend mirrored $m [expr {-$slot}]
-    }
-    foreach {m slot} $mirrored { set_trunk $m $slot }
+    foreach {n slot} $group { set_trunk $n $slot }
 }
 
 proc track_fits {intervals a b} {
