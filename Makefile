@@ -5,19 +5,12 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test pytest signoff levels power crossings clean
-all: netlists spice/cdac_array.spice build/spice/cmp_pair.spice
+all: netlists spice/cdac_array.spice
 
 netlists: $(NETLISTS)
 
 spice/cdac_array.spice: scripts/gen_cdac.py
 	python3 $< > $@
-
-# the comparator pair as one cell for the converter's benches: its two SPICE levels over the leaf netlists
-PAIR_PARTS := spice/cmp_pair.spice spice/comparator.spice $(foreach cell,preamp trim_dac strongarm race,build/xschem/$(cell).spice)
-build/spice/cmp_pair.spice: $(PAIR_PARTS)
-	@mkdir -p build/spice
-	{ echo "* cmp_pair with its wire estimates, assembled by the Makefile"; \
-	  for file in $(PAIR_PARTS); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$file; done; } > $@
 
 pytest:
 	python3 -m pytest -q tests

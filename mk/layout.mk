@@ -1,6 +1,6 @@
-# the drawn comparator pair: Magic draws it from layout/cmp_pair.tcl; LVS compares it with a netlist made
-# here from the pair, the comparator and the leaf netlists, without the wire-estimate capacitors (cw_*),
-# which are ideal elements that the drawing's extraction replaces
+# the drawn comparator pair: Magic draws it from layout/cmp_pair.tcl; LVS compares it with the netlist made
+# here from the pair, the comparator and the leaf netlists, which schematic runs simulate too (the pair's
+# wiring comes from the drawing's extraction, so the SPICE levels carry no wire estimates)
 LAYOUT_MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PAIR_LEAVES    := $(foreach cell,preamp trim_dac strongarm race,build/xschem/$(cell).spice)
 PAIR_GDS       := build/layout/cmp_pair.gds
@@ -19,9 +19,8 @@ $(PAIR_GDS): layout/cmp_pair.tcl spice/cmp_pair.spice spice/comparator.spice $(P
 
 $(PAIR_LVS): spice/cmp_pair.spice spice/comparator.spice $(PAIR_LEAVES)
 	@mkdir -p build/layout
-	{ echo "* cmp_pair for LVS: spice/cmp_pair.spice, spice/comparator.spice and the leaf netlists, no cw_* estimates"; \
-	  for file in spice/cmp_pair.spice spice/comparator.spice; do sed '/^\* wire estimate$$/d; /^cw_/d' $$file; done; \
-	  for file in $(PAIR_LEAVES); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$file; done; } > $@
+	{ echo "* cmp_pair: spice/cmp_pair.spice, spice/comparator.spice and the leaf netlists, assembled by make layout"; \
+	  for file in spice/cmp_pair.spice spice/comparator.spice $(PAIR_LEAVES); do sed 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/; /^\.end$$/d' $$file; done; } > $@
 
 # a small picture of the drawn pair for the documentation (KLayout, with the Python that carries its module)
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),python3)

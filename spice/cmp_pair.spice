@@ -8,8 +8,4 @@ xa inp inn latch_a da da_n done_a ibias_a iref_a code_a4 code_a3 code_a2 code_a1
 xb inp inn latch_b db db_n done_b ibias_b iref_b code_b4 code_b3 code_b2 code_b1 code_b0 half_b
 + VSS shift_b mod_b ln_b VDD VSS comparator
 xrace done_a done_b winb VDD VSS race
-* wire estimate
-cw_inp inp VSS 20f
-* wire estimate
-cw_inn inn VSS 20f
 .ends cmp_pair

@@ -3,8 +3,4 @@
 xpre inp inn pp pn ibias mod ln VDD VSS preamp
 xtrim pp pn code4 code3 code2 code1 code0 half shiftp shiftn iref mod ln VDD VSS trim_dac
 xlatch clk pp pn outp outn done VDD VSS strongarm
-* wire estimate
-cw_pp pp VSS 10f
-* wire estimate
-cw_pn pn VSS 10f
 .ends comparator
