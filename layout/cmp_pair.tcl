@@ -799,10 +799,18 @@ set trunk_list [lsort -command {apply {{a b} {
 # the forced ones first
 set first {}
 set later {}
+set latch {}
 foreach item $trunk_list {
-    if {[dict exists $forced [lindex $item 0]]} { lappend first $item } else { lappend later $item }
+    if {[dict exists $forced [lindex $item 0]]} {
+        lappend first $item
+    } elseif {[regexp {^x[ab]/xlatch/[xy]$} [lindex $item 0]]} {
+        lappend latch $item
+    } else {
+        lappend later $item
+    }
 }
-set trunk_list [concat $first $later]
+# then the latch nodes x and y, whose wiring sets the decision time
+set trunk_list [concat $first $latch $later]
 set slot_min [expr {int(ceil(double($xmin + [u 1.0]) / $trunk_pitch))}]
 set slot_max [expr {int(floor(double($xmax - [u 1.0]) / $trunk_pitch))}]
 set pair_of [dict create]
@@ -872,6 +880,17 @@ proc candidate {net slot mirror} {
         }
     }
     return $group
+}
+# VSS guard trunks two slots either side of inp and inn over their whole span. Without them the latch's
+# held decision and done nets of one comparator ran beside one input only, and moved it by about 0.2 mV
+# with every new decision.
+set guards {}
+foreach net {inp inn} {
+    set slot [dict get $forced $net]
+    foreach side {-2 2} {
+        lappend guards [list $net [expr {$slot + $side}]]
+        dict lappend trunk_slots [expr {$slot + $side}] $span($net)
+    }
 }
 foreach item $trunk_list {
     lassign $item net lo hi
@@ -1134,10 +1153,28 @@ foreach net [array names trunk] {
     if {$lo < 0} { set y0 $ymin }
     if {$hi >= $nch} { set y1 $ymax }
     rect metal3 [expr {$x - $trunk_w / 2}] $y0 [expr {$x + $trunk_w / 2}] $y1
+    set trunk_y($net) [list $y0 $y1]
     if {[lsearch -exact $ports $net] >= 0} {
         if {$lo < 0} { set ly $ymin } else { set ly [expr {$ymax - [u 0.5]}] }
         lappend labels [list $net metal3 [expr {$x - $trunk_w / 2}] $ly [expr {$x + $trunk_w / 2}] [expr {$ly + [u 0.5]}]]
     }
+}
+
+# guards: via2 onto every VSS track that they cross
+foreach guard $guards {
+    lassign $guard net slot
+    set x [expr {$slot * $trunk_pitch}]
+    lassign $trunk_y($net) y0 y1
+    rect metal3 [expr {$x - $trunk_w / 2}] $y0 [expr {$x + $trunk_w / 2}] $y1
+    set joined 0
+    for {set c 0} {$c < $nch} {incr c} {
+        if {![info exists track_at($c,VSS)]} { continue }
+        set ty $track_at($c,VSS)
+        if {$ty < $y0 || $ty > $y1} { continue }
+        rect via2 [expr {$x - [u 0.14]}] [expr {$ty - [u 0.14]}] [expr {$x + [u 0.14]}] [expr {$ty + [u 0.14]}]
+        incr joined
+    }
+    if {$joined == 0} { error "the guard at x [expr {$x / 200.0}] crosses no VSS track" }
 }
 
 # power: trunks at both sides, via2 onto every power track
