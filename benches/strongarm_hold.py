@@ -48,9 +48,9 @@ xla da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
 xlb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
 xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 
-* gear integration: with the trapezoidal rule the step collapsed at a latch clock's falling edge at ss, 1.98 v
-* and -20 c, on the drain of b's low-noise tail unit
-.option method=gear
+* gear integration with a tight relative tolerance: with the trapezoidal rule the step collapsed at a latch
+* clock's falling edge at ss, 1.98 v and -20 c, and with gear alone at ff, 1.98 v on the extracted pair
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1

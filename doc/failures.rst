@@ -122,10 +122,24 @@ Trim codes at zero with CAL_EN low
    as an edge, so its testbench did not see it. The clock gates now also pass the clock while the first reset
    stage is low, and the same run reads 512 and 512 for an input at the centre of code 512.
 
+Release variant of the search
+   The variant that releases the top plates at trim code 0 and again at the kept code misses its row.
+   cmp_release gives 0.148 mV at tt and 0.225 mV at ff_hot without mismatch, against 0.1 mV, because the
+   floating plates move by 0.148 and 0.188 mV when the code moves. The controller's search closes the plates
+   again before its last two decisions, so the moves after a release are a few codes. The row stays pending.
+
+Calibration bench time
+   On the converter core cmp_cal simulates every bottom-plate switch, which made its runs the longest of
+   the CI after adc_sine. Each test state is held for eight decisions, and its threshold is found by
+   bisection of the injected level, the untrimmed states with a larger injection in the same run.
+   CAL_CPU
+
 Latch hold bench at two crossings
    The first crossings run stopped strongarm_hold at ss, 1.98 V, -20 C and at ff with the passives high,
-   with the time step collapsing at a falling latch clock on the drain of B's low-noise tail unit. The bench
-   now uses gear integration and gives 18.1 to 18.5 ns at every crossing and 18.2 ns at tt, as before.
+   with the time step collapsing at a falling latch clock on the drain of B's low-noise tail unit. The
+   bench then used gear integration. On the extracted pair the step collapsed again at ff_hot and at three
+   crossings at 1.98 V, and the bench now also runs with a relative tolerance of 1e-4. It gives 18.4 to
+   19.2 ns at the four corners and at every crossing.
 
 Race measurement
    The first adc_levels run at tt counted 19 of 30 races as captured by the wrong comparator. All of them
@@ -137,3 +151,22 @@ Simulation time
    The bottom-plate switches carry about 1000 of the core's transistors, and with them the whole converter
    simulates at about 2 minutes a microsecond. The first adc_sine and adc_power runs stopped at signoff's
    30-minute default, so those benches have longer limits and adc_sine skips calibration.
+
+Layout
+------
+
+Wiring on the preamplifier outputs
+   The schematic carried 10 fF on each preamplifier output as a wire estimate. The extraction of the drawn
+   pair gives 39 to 42 fF, because pp and pn run from the input array through the resistor row to the latch
+   and the trim DAC's output switches. With the latch nodes' own wiring (9 to 13 fF each), the moderate
+   decision of the drawn pair is 2.32 ns at ss_cold against 1.16 ns on the schematic, within the 2.5 ns
+   of the specification. The layout was not changed for it, and the estimates are gone from the SPICE levels.
+
+Held decision coupled to one input
+   With the extracted pair, cmp_cal at ff_hot stopped in every seed because its bisections did not close
+   (for example 58 uV left against 40 uV). The top-plate difference moved by 0.1 to 0.4 mV at each
+   decision, with a sign that followed the decision. B is drawn as A's mirror image, so the inp trunk ran
+   between trunks of A's latch alone, and the extraction put 0.76 fF from A's held decision node and
+   1.25 fF from done_a on inp and none on inn. The inp and inn trunks now have VSS guard trunks on both
+   sides, which bring those couplings to 0.15 and 0.19 fF, and the latch nodes x and y take their trunks
+   first, which lowered their wiring from 12.5 to 11.2 fF.

@@ -27,9 +27,9 @@ cmp_pair``
                                          ``pair_decide`` row at four corners and the planted fault
 ======================================== =================================================================
 
-The LVS netlist is ``spice/cmp_pair.spice``, ``spice/comparator.spice`` and the four leaf netlists, without
-the wire-estimate capacitors ``cw_inp``, ``cw_inn``, ``cw_pp`` and ``cw_pn``: LVS refuses ideal elements, and
-the extraction of the drawing replaces them. The two SPICE files keep them for the schematic benches.
+The LVS netlist is ``spice/cmp_pair.spice``, ``spice/comparator.spice`` and the four leaf netlists. The
+schematic benches simulate the same netlist, so the SPICE levels carry no wire estimates. In the converter's
+configuration the cell lists the layout, and every comparator bench runs on the extraction.
 
 Floorplan
 ---------
@@ -63,7 +63,10 @@ Wiring:
 * a channel's tracks are packed by interval (a net has one track in a channel, and nets that do not overlap
   share one); the preamplifier outputs lie nearest the row, then the latch nets;
 * a net found in more than one channel, and every port, has its own vertical metal3 trunk, joined to its
-  tracks through via2; ports run to the nearer edge of the block (top or bottom);
+  tracks through via2; ports run to the nearer edge of the block (top or bottom); the latch nodes x and y
+  take their trunks first after inp, inn and the latch clocks;
+* inp and inn each have a VSS guard trunk two trunk pitches to either side over their whole length, so the
+  nearest other trunk is 2.8 um away behind a grounded one;
 * VDD and VSS have 2 um metal3 trunks at both sides and a 0.8 um track in every channel that needs them;
   every row has its own tap strip (substrate tap in n-channel and resistor rows, well tap in p-channel rows,
   whose well covers the row). There is one VSS for the whole pair.
@@ -103,6 +106,9 @@ Latches
 A and B, inp and inn
   B is the mirror image of A about the centre of the block, devices and trunks alike. inp and inn have
   mirror-image trunks at the two sides of the input array, and take the nearer track in turn in the two rows.
+  Because B mirrors A, each input's trunk lies on the side of one comparator, whose latch nets would be its
+  neighbours. The guard trunks hold the coupling of every latch net to an input under 0.2 fF (A's held
+  decision node ``qbn`` 0.15 fF, ``done_a`` 0.19 fF, against 0.76 and 1.25 fF without them).
 
 Devices drawn in pieces
 -----------------------
@@ -168,19 +174,21 @@ done_a, done_b, da, db, winb               ports of ``cmp_pair``
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/cmp_pair.toml`` on commit SIGNOFF_COMMIT (SIGNOFF PASS: DRC, LVS with 284 devices and
-33 ports, extraction, the ``pair_decide`` row at four corners and the planted fault):
+From ``signoff run signoff/cmp_pair.toml`` on commit 43df71f, in the session that merged the layout
+(SIGNOFF PASS: DRC, LVS with 284 devices and 33 ports, extraction, the ``pair_decide`` row at four corners
+and the planted fault):
 
 ============================== ========= ========= ========= =========
 Figure                         tt        ss_cold   ss_hot    ff_hot
 ============================== ========= ========= ========= =========
-t_mod_ns (limit 2.5)           T_TT      T_SSC     T_SSH     T_FFH
-threshold of A, mV             O_TT      O_SSC     O_SSH     O_FFH
-bench CPU, s                   C_TT      C_SSC     C_SSH     C_FFH
+t_mod_ns (limit 2.5)           1.103     2.246     1.685     0.801
+threshold of A, mV             -1.37     -1.01     -1.05     -1.68
+bench CPU, s                   102       104       99        101
 ============================== ========= ========= ========= =========
 
-``cmp_pair.area_um2`` = AREA, ``cmp_pair.wiring_fF`` = WIRING (capacitance only: the configuration keeps
-parasitics = "c"). The schematic gives t_mod of 0.583 ns at tt and 1.175 ns at ss_cold with the same bench.
+``cmp_pair.area_um2`` = 63109, ``cmp_pair.wiring_fF`` = 3573 (capacitance only: the configuration keeps
+parasitics = "c"). On the schematic, cmp_decide gave a moderate decision of 0.579 ns at tt and 1.161 ns at
+ss_cold in the clean-clone run of the first cut.
 
 ``pair_decide`` (``benches/pair_decide.py``) searches comparator A's threshold by bisection (as
 ``benches/cmp_decide.py`` does), then measures from ``latch_a`` to ``done_a`` 25 uV above and below it and
@@ -188,26 +196,26 @@ prints the slower. The pair sees 5.5 pF on each top plate behind a floating 1 kO
 come through ``sky130_fd_sc_hd__clkbuf_4`` and ``da``, ``db``, ``winb`` drive ``sky130_fd_sc_hd__buf_1``; the
 bias currents come from the bias cell's schematic.
 
-Wiring on the nets that set the decision time (comparator A, fF):
+Wiring on the nets that set the decision time (comparator A, fF, coupling included):
 
 ======================================== =========
 Net                                      Wiring
 ======================================== =========
-x, y                                     CAP_XY
-xb, yb                                   CAP_XBYB
-p, q                                     CAP_PQ
-done gate output (doneb), done_a         CAP_DONE
-pp, pn                                   CAP_PPPN
+x, y                                     11.2, 11.3
+xb, yb                                   10.7, 11.4
+p, q                                     8.2, 8.5
+done gate output (doneb), done_a         7.1, 13.8
+pp, pn                                   38.7, 40.2
 ======================================== =========
 
 Known limits
 ------------
 
-* The decision time is about twice the schematic's: the latch nodes carry as much wiring as device
-  capacitance. The margin at ss_cold is the smallest.
-* The threshold of A moves by OFFSET_RANGE from the schematic's 0 at the untrimmed code; the trim DAC
-  covers it, but it adds to the offset that calibration removes.
-* pp and pn carry about 40 fF of wiring (the schematic's estimate was 10 fF): they reach the input array,
+* The decision time is about twice the schematic's, with the wiring of the table above on every latch
+  node. The margin at ss_cold is 0.25 ns, the smallest.
+* A's threshold at the untrimmed code is -1.0 to -1.7 mV on the drawing. The trim DAC covers it, but it
+  adds to the offset that calibration removes.
+* pp and pn carry 39 to 40 fF of wiring (the schematic's estimate was 10 fF): they reach the input array,
   the resistor row, the latch and the trim DAC's output switches.
 * Wire resistance is not extracted; antenna and density rules are not run.
 
