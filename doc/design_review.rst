@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked concrete cases through it by hand, and the plan was fixed for each
-case they could show. A second reading of the plan and the specification added cases 13 to 15. The table
-keeps each failing case, its severity, the fix, and the test or run that covers it, with its status in
-this project. A status names the bench or test that was run; "open" means that the covering run does not
-exist yet or does not pass.
+case they could show. A second reading of the plan and the specification added cases 13 to 15, and a review
+of the first cut added cases 16 to 22. The table keeps each failing case, its severity, the fix, and the
+test or run that covers it, with its status in this project. A status names the bench or test that was run;
+"open" means that the covering run does not exist yet or does not pass.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +38,8 @@ exist yet or does not pass.
      - high
      - Trim unit from VREF across res_high_po, first trial applied before the plates open, plates closed again
        before the last decisions, thermometer upper bits, unit sigma at most 1 %.
-     - cmp_cal at every corner with 6 seeds; bias_loop. The variant that releases the plates at code 0 and
-       at the final code is not built.
+     - cmp_cal at every corner with 6 seeds; bias_loop. cmp_release runs the variant that releases the
+       plates at code 0 and at the final code, row ``release_code``.
    * - 4
      - A quarter-step search cell or one of the wrong sense keeps a code 0.5 to 1.5 steps from the null.
      - high
@@ -69,13 +69,14 @@ exist yet or does not pass.
        44 CPU-minutes.
      - medium
      - CAL_EN low skips calibration, so the power run covers one conversion.
-     - adc_power, with CAL_EN low.
+     - adc_power, with CAL_EN low, on a steady conversion.
    * - 9
      - The comparator rows are required on the extracted core, but a configuration of kind models judges
        what it is given.
      - medium
      - Once drawn, cmp_pair's cell takes its layout, and a configuration of kind analog holds its DRC and LVS.
-     - Not built: the layout of cmp_pair is pending.
+     - The pair's own configuration runs DRC, LVS and extraction of the drawing, and the converter's
+       configuration lists the pair with its layout, so every comparator bench runs on the extraction.
    * - 10
      - 21 bottom-plate nets for 22 groups made mid-scale 511 or 513 and let an over-range input wrap.
      - low
@@ -114,9 +115,69 @@ exist yet or does not pass.
      - adc_sine runs at 7/16 of the sample rate, so its sixteen conversions fall on sixteen evenly spaced
        phases.
      - adc_sine; the known-answer test of the sine fit with a third harmonic.
+   * - 16
+     - cmp_cal drove every bottom plate from a behavioural source through 300 Ohm in place of its switch,
+       so no calibration row came from the real core.
+     - high
+     - cmp_cal runs the converter core (bottom-plate switches, top-plate switches, bias) with the cosimulated
+       controller, the inputs held at the common mode through the source. Each test state's threshold is
+       found by bisection of a level injected through 5 fF onto the top plates.
+     - cmp_cal at every corner with 6 seeds, rows ``cal_offset``, ``cal_clocks`` and ``shift``. In
+       the clean-clone run of this session, on the extracted pair: calibration length 61.71 clocks
+       and spacing met at every corner and seed, but the calibrated offset reached 1.2505 mV (tt,
+       seed 5) and 1.2591 mV (ss_cold, seed 1) against 1.2 mV. Open.
+   * - 17
+     - The power row was not measured, because adc_power ran past 30 minutes.
+     - high
+     - The kit's ngspice settings load the controller's gate netlist in under 2 minutes. adc_power measures
+       a steady conversion of the core with the gate netlist on transistors, reference charge included.
+     - adc_power, row ``power``. adc_power gave 0.406 mW at tt in the session that built it, on the
+       schematic pair. In the clean-clone run of this session its ngspice run (about 7 GB) was
+       stopped by the machine's memory limit while the calibration runs shared the memory. Run
+       alone afterwards on the same commit, with the extracted pair, it gave 0.419 mW. Open in CI.
+   * - 18
+     - With CAL_EN low every conversion read about 10 LSB high.
+     - medium
+     - The trim codes started at 0 in cosimulation, because Verilator applies an asynchronous reset only on
+       an edge. The holding registers' clock gates pass the clock while the first reset stage is low, so
+       the codes start at 16.
+     - adc_sine runs with CAL_EN low and prints ``offset_lsb``. offset_lsb is -0.00 and the sine
+       error 0.344 LSB in the clean-clone run of this session. Met.
+   * - 19
+     - The top plates' parasitic attenuated the 8 LSB between the calibration targets to 0.83 at tt, and
+       two ff_hot seeds gave a spacing under 14 mV.
+     - high
+     - Preamplifier input pairs halved to 50 um. cmp_cal prints the attenuation and both residuals at every
+       corner and seed, on the extracted pair.
+     - cmp_cal, row ``shift``. In the clean-clone run of this session, on the extracted pair, the
+       spacing is 15.19 to 18.52 mV and the attenuation 0.839 to 0.895. Met.
+   * - 20
+     - B's threshold in the first race of a conversion was not measured, although B comes on only 3.5
+       clocks before it.
+     - medium
+     - race_threshold finds A's and B's thresholds in the first race of a conversion that follows a full
+       one, against their steady moderate thresholds.
+     - race_threshold at every corner, rows ``race_threshold_a`` and ``race_threshold_b`` (1 LSB).
+       In the clean-clone run of this session, A moves by 0.218 to 0.259 LSB and B by 0.118 to 0.182 LSB. Met.
+   * - 21
+     - The clean-clone CI took 63 minutes, with the single adc_sine run on its critical path, and no bench
+       printed its CPU time.
+     - medium
+     - Every bench prints ``cpu_s``. adc_sine runs as four parts side by side.
+     - The clean-clone run of ``.ci/run``, which in this session took 102 minutes of
+       wall time on 8 cores, and its benches printed 789 CPU-minutes, of which cmp_cal took 446.
+       Within 120 minutes, over the 30-minute aim.
+   * - 22
+     - The half-step ratio of case 4 was not printed in CI, because no row used trim_step.
+     - low
+     - Rows ``half_step`` and ``trim_range`` of the project's own on trim_step.
+     - trim_step at every corner. Half-step ratio 0.5023 to 0.5033 and trim range 20.68 to 23.10 mV
+       in the clean-clone run of this session. Met.
 
-Status in the clean-clone run of ``.ci/run`` made in the session that built the first cut: the runs named
-for cases 1, 2, 5, 6, 7 and 14 passed at every corner, and the controller testbench cases for 1, 4, 10 and
-13 passed. For case 15, adc_sine gave 0.52 LSB against the fitted sine at tt. Case 3 passed in cmp_cal for the calibrated offset at every corner and seed. Cases 8 and 11
-wait for adc_power, which is a make target and not yet measured. Cases 9 and 12 and the model parts of 7
-and 13 wait for the layout and the model.
+Status in the clean-clone run of ``.ci/run`` on commit e05bdd0, made in the session that drew the comparator
+pair, with every comparator bench on the pair's extraction: the runs named for cases 1, 2, 5, 6, 7, 14, 15,
+18, 19, 20 and 22 passed at every corner, and the controller testbench cases for 1, 4, 10 and 13 passed. For
+case 3, cmp_cal met the calibrated offset in 22 of 24 seeds and cmp_release missed its 0.1 mV (0.19 mV at
+tt, 0.23 mV at ff_hot). The power of cases 8, 11 and 17 was not measured in that run, and the calibrated
+offset of case 16 is open. Case 9 is closed by the pair's own sign-off run, which passed. Case 12 and the
+model parts of 7 and 13 wait for the model.

@@ -129,10 +129,10 @@ Release variant of the search
    again before its last two decisions, so the moves after a release are a few codes. The row stays pending.
 
 Calibration bench time
-   On the converter core cmp_cal simulates every bottom-plate switch, which made its runs the longest of
-   the CI after adc_sine. Each test state is held for eight decisions, and its threshold is found by
-   bisection of the injected level, the untrimmed states with a larger injection in the same run.
-   CAL_CPU
+   On the converter core cmp_cal simulates every bottom-plate switch. Each test state is held for eight
+   decisions, and its threshold is found by bisection of the injected level, the untrimmed states with a
+   larger injection in the same run. A run still takes 19 to 21 CPU-minutes, and the 24 runs took 446 of
+   the 789 CPU-minutes that the benches printed in the clean-clone run of this session.
 
 Latch hold bench at two crossings
    The first crossings run stopped strongarm_hold at ss, 1.98 V, -20 C and at ff with the passives high,
@@ -151,6 +151,31 @@ Simulation time
    The bottom-plate switches carry about 1000 of the core's transistors, and with them the whole converter
    simulates at about 2 minutes a microsecond. The first adc_sine and adc_power runs stopped at signoff's
    30-minute default, so those benches have longer limits and adc_sine skips calibration.
+
+Calibrated offset on the extracted pair (open)
+   In the clean-clone run of ``.ci/run`` on commit e05bdd0, with the extracted pair, the calibrated offset
+   reached 1.2505 mV (tt, seed 5, A moderate) and 1.2591 mV (ss_cold, seed 1, B moderate) against 1.2 mV.
+   The other 22 seeds gave 0.10 to 1.05 mV. In the tt run the kept code is one step above the nearest.
+   Within A's search the trial code 18 decided 0 three times on bit 1 and then 1 twice in the closing
+   trials, with the top-plate difference the same within 3 uV, and the test state's threshold at code 18
+   agrees with the first three decisions. A separate run of the extracted pair alone, with its inputs held
+   and the trim code stepped as in that search (20, 18, then 17 and 18 in turn), showed the preamplifier
+   output within 0.03 mV of its settled value at each latch edge, so the trim DAC's settling is not the
+   cause. A rerun of the CI's tt seed 5 deck to 1.6 us with the preamplifier outputs saved repeated the
+   search exactly. At code 18 A's preamplifier output difference was -11.73 to -11.78 mV in the bit-1
+   decisions (decided 0) and -10.61 to -10.63 mV in the closing trials (decided 1), with the same input,
+   so the output drifts by about 1.1 mV (0.3 mV at the input) over those six clocks after the plates are
+   closed and the array moved, near a decision boundary of the latch. The source of that drift is not
+   found yet, and the row fails CI.
+
+Power run stopped by the memory limit
+   adc_power holds about 7 GB. In the clean-clone run of this session it ran beside eight calibration
+   runs and a diagnostic run started by hand, and the machine's memory limit stopped it after 9 minutes,
+   so the power row was not measured. Run alone afterwards on the same commit
+   (``signoff sim signoff/sar_adc.toml adc_power --corner tt``), it gave 0.419 mW at tt with the extracted
+   pair (analog 0.231, reference 0.078, controller 0.111 mW) in 12.6 CPU-minutes. A run of the calibration
+   deck holds about 1.9 GB, so eight of them beside adc_power fill the machine's 23 GB. The CI still runs
+   them side by side, so whether the memory suffices there is not settled.
 
 Layout
 ------

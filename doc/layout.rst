@@ -34,7 +34,7 @@ configuration the cell lists the layout, and every comparator bench runs on the 
 Floorplan
 ---------
 
-The block is 224.7 um wide and 281.4 um high. Rows run across it from bottom to top; A is on the left half and
+The block is 224.7 um wide and 280.8 um high. Rows run across it from bottom to top; A is on the left half and
 B is its mirror image on the right half. Each row has a channel of metal2 tracks below it (gates, the lower
 ends of resistors, the row's tap) and one above it (sources and drains, the upper ends of resistors).
 
@@ -133,7 +133,7 @@ Ports
 -----
 
 All ports are labelled on metal3 in the top cell, at the end of their trunk (x in um from the centre of the
-block; the block spans y = -1 to 280.4 um).
+block; the block spans y = -1 to 279.8 um).
 
 ======================================================== ====== ====================================
 Port                                                     Edge   x (um)

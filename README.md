@@ -21,43 +21,62 @@ with a 5-bit current trim DAC.
 
 ## Results
 
-Every figure below comes from the schematics, since no block is drawn yet. The block rows and the
-calibration rows come from the run of `.ci/run` on a clean clone in the session that built this first
-cut (six mismatch seeds a corner for the calibration). The converter rows come from the same run. Each CI run prints its own table
-(`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists every row that is not met yet with
-its reason.
+The comparator pair (both comparators, their trim DACs and the race arbiter) is drawn in Magic
+by a Tcl script (described in the document Comparator pair layout), DRC-clean and LVS-matched, and every comparator
+bench runs on its extracted netlist (capacitance only). The bias, switch and array cells are still simulated
+from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the
+comparator, calibration and converter rows below say so although the pair in them is extracted.
+
+![The drawn comparator pair](doc/img/cmp_pair.png)
+
+Every figure below comes from the clean-clone run of `.ci/run` on commit e05bdd0, made in the session that
+drew the pair. That run took 102 minutes of wall time on 8 cores, and its benches printed 789 CPU-minutes
+(cmp_cal 446, adc_levels 163, adc_sine 81). Its verdict was `SIGNOFF FAIL`, because of the two misses in
+bold and the power run, which the machine's memory limit stopped (Design failures, section Converter and
+section Layout). Each CI run prints its own table
+(`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and parts that are not met or
+not built yet with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Conversion error, five levels | ≤ 2 LSB | 0 | 0 | 0 | 0 | adc_levels |
 | Captured race winner not the first DONE | 0 | 0 | 0 | 0 | 0 | adc_levels |
-| Error against a fitted sine, 16 conversions at 7/16 of the rate, -0.5 dBFS | ≤ 2 LSB | 0.52 | | | | adc_sine |
-| Races won by A / by B | ≥ 1 each | 4 / 1 | 5 / 2 | 5 / 1 | 4 / 1 | adc_levels |
+| Error against a fitted sine, 16 conversions at 7/16 of the rate, -0.5 dBFS | ≤ 2 LSB | 0.344 | | | | adc_sine |
+| Races won by A / by B | ≥ 1 each | 4 / 2 | 4 / 2 | 5 / 2 | 4 / 2 | adc_levels |
 | Latch clock B edges after the race | 0 | 0 | 0 | 0 | 0 | adc_levels |
 | Calibration length | ≤ 64 clocks | 61.7 | 61.7 | 61.7 | 61.7 | cmp_cal |
-| Calibrated offset, worst state and seed | ≤ 1.2 mV | 0.604 | 0.604 | 0.596 | 0.725 | cmp_cal |
-| Spacing between the comparators, worst seed | 14 to 23 mV | 14.95 | 15.36 | 15.93 | **13.89** | cmp_cal |
-| Offset before trim, worst state and seed | reported | 8.34 | 6.92 | 6.92 | 8.07 | cmp_cal |
-| Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.178 | 0.154 | 0.187 | 0.215 | cmp_noise |
-| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 0.579 | 1.161 | 0.872 | 0.429 | cmp_decide |
-| Held decision after the latch clock falls | ≥ 0.3 ns | 18.25 | 18.44 | 18.44 | 18.14 | strongarm_hold |
+| Calibrated offset, worst state and seed | ≤ 1.2 mV | **1.251** | **1.259** | 1.029 | 0.665 | cmp_cal |
+| Spacing between the comparators, worst seeds | 14 to 23 mV | 15.46 to 17.80 | 16.14 to 18.52 | 16.24 to 17.81 | 15.19 to 16.13 | cmp_cal |
+| Offset before trim, worst state and seed | reported | 6.15 | 6.34 | 5.70 | 6.55 | cmp_cal |
+| Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.155 | 0.259 / 0.118 | 0.224 / 0.174 | 0.218 / 0.182 | race_threshold |
+| Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.169 | 0.148 | 0.179 | 0.201 | cmp_noise |
+| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.103 | 2.246 | 1.685 | 0.801 | cmp_decide |
+| Held decision after the latch clock falls | ≥ 0.3 ns | 18.67 | 19.19 | 19.07 | 18.42 | strongarm_hold |
+| Half-step ratio of the search cell | 0.45 to 0.55 | 0.503 | 0.503 | 0.503 | 0.502 | trim_step |
+| Trim range either side of mid code | ≥ 18.6 mV | 21.10 | 22.09 | 20.68 | 20.74 | trim_step |
+| Threshold after a release at code 0 (project row, pending) | ≤ 0.1 mV | 0.189 | 0.163 | 0.003 | 0.232 | cmp_release |
 | Bias start-up, 0.1 µs ramp | ≤ 0.6 µs | 0.358 | 0.494 | 0.512 | 0.271 | bias_start |
 | VREF/R loop phase margin | ≥ 60° | 83.4 | 85.9 | 84.5 | 80.3 | bias_loop |
 | Sampler time constant, worst / spread | ≤ 3 / ≤ 0.3 ns | 0.219 / 0.103 | 0.372 / 0.233 | 0.309 / 0.160 | 0.180 / 0.082 | sampler |
 | Top-plate switch at 0.9 V | ≤ 1.5 kΩ | 0.362 | 0.933 | 0.644 | 0.243 | tgate_r |
 | Controller bench failures, unknown outputs | 0 | 0, 0 | | | | ctrl_sim |
-| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.16 / 0.18 | | | | ctrl_flow |
+| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.19 / 0.16 | | | | ctrl_flow |
 | Controller routing violations | 0 | 0 | | | | ctrl_flow |
+| Total power, 2 MS/s | ≤ 0.6 mW | **not measured** (0.419 run alone) | | | | adc_power |
 
-Empty cells were not run outside the sign-off run. The spacing at ff_hot misses its limit in two of six
-seeds and stays open. SNDR, the model's agreement and the total power are not measured yet. The controller's gate netlist alone
-draws 117 µW at tt over one conversion (two conversions simulated on transistors with 10 fF on each output,
-`make ctrl-gates-run`).
+Empty cells are rows that the specification holds at the typical corner alone. The pair's own sign-off
+(`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no violation, LVS with 284 devices and
+33 ports, and the pair's moderate decision of 1.103 ns at tt and 2.246 ns at ss_cold (2.5 ns allowed).
+adc_power, run alone after that CI run on the same commit with the extracted pair, gave 0.419 mW at tt
+(`signoff sim signoff/sar_adc.toml adc_power --corner tt`). SNDR and the model's
+agreement wait for the model. The crossings of the specification's ranges that the four corners leave out
+are in the document Crossings.
 
 ## Tools
 
 The project needs the SKY130 PDK in `$PDK_ROOT`, ngspice 45, xschem, Yosys with read_slang, Icarus
-Verilog, Verilator, OpenROAD with its flow scripts in `$FLOW_HOME`, Python 3 with pytest and NumPy, and
+Verilog, Verilator, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic and netgen for the drawn pair,
+Python 3 with pytest and NumPy, KLayout's Python module in `$PYTHON_EXE` for the pair's picture, and
 `signoff`, the sign-off command. `signoff run signoff/sar_adc.toml` judges every row of the specification,
 and only its last line `SIGNOFF PASS` is signed off. Rows that are not met yet are listed with their reason
 in `signoff/pending`, and while one is listed the verdict is `SIGNOFF OPEN`.
@@ -68,6 +87,11 @@ Convert a few levels at the typical corner and print the codes:
 
     make levels
 
-Build everything and pass the tests (unit tests, then the whole sign-off):
+Draw the comparator pair and its picture:
+
+    make layout
+    make layout-png
+
+Build everything and pass the tests (unit tests, then the whole sign-off of the pair and of the converter):
 
     make test
