@@ -182,16 +182,20 @@ Layout
 
 Wiring on the preamplifier outputs
    The schematic carried 10 fF on each preamplifier output as a wire estimate. The extraction of the drawn
-   pair gives 39 to 42 fF, because pp and pn run from the input array through the resistor row to the latch
-   and the trim DAC's output switches. With the latch nodes' own wiring (9 to 13 fF each), the moderate
-   decision of the drawn pair is 2.32 ns at ss_cold against 1.16 ns on the schematic, within the 2.5 ns
-   of the specification. The layout was not changed for it, and the estimates are gone from the SPICE levels.
+   pair in ``signoff run signoff/cmp_pair.toml`` on commit 8960992 gave 39 to 42 fF, because pp and pn run
+   from the input array through the resistor row to the latch and the trim DAC's output switches. With the
+   latch nodes' own wiring (9 to 13 fF each), the moderate decision of the extracted pair in that run was
+   2.32 ns at ss_cold, against 1.16 ns for the schematic in the first cut's clean-clone run, within the
+   2.5 ns of the specification. The layout was not changed for it, and the estimates are gone from the
+   SPICE levels.
 
 Held decision coupled to one input
-   With the extracted pair, cmp_cal at ff_hot stopped in every seed because its bisections did not close
+   With the extracted pair of commit 8960992, ``signoff sim signoff/sar_adc.toml cmp_cal --corner ff_hot
+   --samples 6`` stopped in every seed because its bisections did not close
    (for example 58 uV left against 40 uV). The top-plate difference moved by 0.1 to 0.4 mV at each
    decision, with a sign that followed the decision. B is drawn as A's mirror image, so the inp trunk ran
    between trunks of A's latch alone, and the extraction put 0.76 fF from A's held decision node and
    1.25 fF from done_a on inp and none on inn. The inp and inn trunks now have VSS guard trunks on both
-   sides, which bring those couplings to 0.15 and 0.19 fF, and the latch nodes x and y take their trunks
-   first, which lowered their wiring from 12.5 to 11.2 fF.
+   sides, which bring those couplings to 0.15 and 0.19 fF in the extraction of commit 43df71f, and the
+   latch nodes x and y take their trunks first, which lowered their wiring from 12.5 to 11.2 fF. The same
+   bench then passed in all six ff_hot seeds.
