@@ -32,9 +32,8 @@ comparator, calibration and converter rows below say so although the pair in the
 Every figure below comes from the clean-clone run of `.ci/run` on commit e05bdd0, made in the session that
 drew the pair. That run took 102 minutes of wall time on 8 cores, and its benches printed 789 CPU-minutes
 (cmp_cal 446, adc_levels 163, adc_sine 81). Its verdict was `SIGNOFF FAIL`, because of the two misses in
-bold and the power run, which the machine's memory limit stopped (Design failures, section Converter and
-section Layout). Both now stand in `signoff/pending`
-with their reasons. Each CI run prints its own table
+bold and the power run, which the machine's memory limit stopped (document Design failures, section
+Converter). Both now stand in `signoff/pending` with their reasons. Each CI run prints its own table
 (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and parts that are not met or
 not built yet with their reasons.
 
