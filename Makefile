@@ -15,9 +15,13 @@ spice/cdac_array.spice: scripts/gen_cdac.py
 pytest:
 	python3 -m pytest -q tests
 
+# seven runs at once: the 7 GB power run beside six calibration runs of 1.9 GB each leaves about 4 GB
+# of the machine's 23 GB free
+SIGNOFF_CORES ?= 7
+
 # the verdict is signoff's last line, and only SIGNOFF PASS is signed off
 signoff: all
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run -j $(SIGNOFF_CORES) $$config"; signoff run -j $(SIGNOFF_CORES) $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
 test: all pytest signoff

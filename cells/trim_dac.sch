@@ -11,7 +11,9 @@ T {shift cells: 14 units in a short device, so toggling them barely kicks the un
 T {the unit gates are isolated while the dac is off. the units then collapse and come back on the charge} 0 -980 0 0 0.2 0.2 {}
 T {they left on the isolated line, which avoids a 70 ns resettling of the mirror when the comparator is enabled} 0 -955 0 0 0.2 0.2 {}
 T {lvt switch: it must pass 0.9 v at ss_cold} 0 -930 0 0 0.2 0.2 {}
-T {steering switches at minimum size, the on one works as a cascode} 0 -480 0 0 0.2 0.2 {}
+T {steering switches 1/0.5 um, the on one works as a cascode. its source moves by the vth difference of the pair} 0 -540 0 0 0.2 0.2 {}
+T {when a unit changes bus, and the unit current slews it: 10 mv sigma here against 80 mv at minimum size,} 0 -515 0 0 0.2 0.2 {}
+T {where a one-unit step took over 15 ns to settle and biased the calibration's trials} 0 -490 0 0 0.2 0.2 {}
 T {the buses reach the outputs directly in low-noise mode and through r_a / (r_a + r_b) = 0.27 in moderate,} 0 -260 0 0 0.2 0.2 {}
 T {which is the moderate over low-noise gm ratio, so a step is 1.2 mv in both modes from the same units} 0 -235 0 0 0.2 0.2 {}
 T {lvt pmos bus switches: the buses sit at 0.9 to 1.7 v, where a standard pmos is weak at ss_cold} 0 -210 0 0 0.2 0.2 {}
@@ -89,72 +91,72 @@ C {devices/lab_pin.sym} 1470 -650 0 1 {name=l41 lab=c9}
 C {devices/lab_pin.sym} 1430 -620 0 0 {name=l42 lab=vu}
 C {devices/lab_pin.sym} 1470 -590 0 1 {name=l43 lab=VSS}
 C {devices/lab_pin.sym} 1470 -620 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -400 0 0 {name=M12 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l45 lab=busp}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l46 lab=t1}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l47 lab=c1}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -320 0 0 {name=M13 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=l49 lab=busn}
 C {devices/lab_pin.sym} -20 -320 0 0 {name=l50 lab=t1b}
 C {devices/lab_pin.sym} 20 -290 0 1 {name=l51 lab=c1}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -400 0 0 {name=M14 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -400 0 0 {name=M14 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 -430 0 1 {name=l53 lab=busp}
 C {devices/lab_pin.sym} 130 -400 0 0 {name=l54 lab=code4}
 C {devices/lab_pin.sym} 170 -370 0 1 {name=l55 lab=c2}
 C {devices/lab_pin.sym} 170 -400 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -320 0 0 {name=M15 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -320 0 0 {name=M15 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 170 -350 0 1 {name=l57 lab=busn}
 C {devices/lab_pin.sym} 130 -320 0 0 {name=l58 lab=t2b}
 C {devices/lab_pin.sym} 170 -290 0 1 {name=l59 lab=c2}
 C {devices/lab_pin.sym} 170 -320 0 1 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M16 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -400 0 0 {name=M16 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -430 0 1 {name=l61 lab=busp}
 C {devices/lab_pin.sym} 280 -400 0 0 {name=l62 lab=t3}
 C {devices/lab_pin.sym} 320 -370 0 1 {name=l63 lab=c3}
 C {devices/lab_pin.sym} 320 -400 0 1 {name=l64 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -320 0 0 {name=M17 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -320 0 0 {name=M17 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 320 -350 0 1 {name=l65 lab=busn}
 C {devices/lab_pin.sym} 280 -320 0 0 {name=l66 lab=t3b}
 C {devices/lab_pin.sym} 320 -290 0 1 {name=l67 lab=c3}
 C {devices/lab_pin.sym} 320 -320 0 1 {name=l68 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -400 0 0 {name=M18 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -400 0 0 {name=M18 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -430 0 1 {name=l69 lab=busp}
 C {devices/lab_pin.sym} 430 -400 0 0 {name=l70 lab=code2}
 C {devices/lab_pin.sym} 470 -370 0 1 {name=l71 lab=c4}
 C {devices/lab_pin.sym} 470 -400 0 1 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 450 -320 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -320 0 0 {name=M19 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 470 -350 0 1 {name=l73 lab=busn}
 C {devices/lab_pin.sym} 430 -320 0 0 {name=l74 lab=b2b}
 C {devices/lab_pin.sym} 470 -290 0 1 {name=l75 lab=c4}
 C {devices/lab_pin.sym} 470 -320 0 1 {name=l76 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -400 0 0 {name=M20 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -430 0 1 {name=l77 lab=busp}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l78 lab=code1}
 C {devices/lab_pin.sym} 620 -370 0 1 {name=l79 lab=c5}
 C {devices/lab_pin.sym} 620 -400 0 1 {name=l80 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M21 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -320 0 0 {name=M21 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 -350 0 1 {name=l81 lab=busn}
 C {devices/lab_pin.sym} 580 -320 0 0 {name=l82 lab=b1b}
 C {devices/lab_pin.sym} 620 -290 0 1 {name=l83 lab=c5}
 C {devices/lab_pin.sym} 620 -320 0 1 {name=l84 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=M22 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=M22 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -430 0 1 {name=l85 lab=busp}
 C {devices/lab_pin.sym} 730 -400 0 0 {name=l86 lab=code0}
 C {devices/lab_pin.sym} 770 -370 0 1 {name=l87 lab=c6}
 C {devices/lab_pin.sym} 770 -400 0 1 {name=l88 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -320 0 0 {name=M23 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 750 -320 0 0 {name=M23 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 770 -350 0 1 {name=l89 lab=busn}
 C {devices/lab_pin.sym} 730 -320 0 0 {name=l90 lab=b0b}
 C {devices/lab_pin.sym} 770 -290 0 1 {name=l91 lab=c6}
 C {devices/lab_pin.sym} 770 -320 0 1 {name=l92 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M24 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -400 0 0 {name=M24 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -430 0 1 {name=l93 lab=busn}
 C {devices/lab_pin.sym} 880 -400 0 0 {name=l94 lab=half}
 C {devices/lab_pin.sym} 920 -370 0 1 {name=l95 lab=c7}
 C {devices/lab_pin.sym} 920 -400 0 1 {name=l96 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=M25 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -320 0 0 {name=M25 L=0.5 W=1 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 920 -350 0 1 {name=l97 lab=VDD}
 C {devices/lab_pin.sym} 880 -320 0 0 {name=l98 lab=dumph}
 C {devices/lab_pin.sym} 920 -290 0 1 {name=l99 lab=c7}

@@ -152,21 +152,32 @@ Simulation time
    simulates at about 2 minutes a microsecond. The first adc_sine and adc_power runs stopped at signoff's
    30-minute default, so those benches have longer limits and adc_sine skips calibration.
 
-Calibrated offset on the extracted pair (open)
+Calibrated offset on the extracted pair
    In the clean-clone run of ``.ci/run`` on commit e05bdd0, with the extracted pair, the calibrated offset
    reached 1.2505 mV (tt, seed 5, A moderate) and 1.2591 mV (ss_cold, seed 1, B moderate) against 1.2 mV.
-   The other 22 seeds gave 0.10 to 1.05 mV. In the tt run the kept code is one step above the nearest.
-   Within A's search the trial code 18 decided 0 three times on bit 1 and then 1 twice in the closing
-   trials, with the top-plate difference the same within 3 uV, and the test state's threshold at code 18
-   agrees with the first three decisions. A separate run of the extracted pair alone, with its inputs held
-   and the trim code stepped as in that search (20, 18, then 17 and 18 in turn), showed the preamplifier
-   output within 0.03 mV of its settled value at each latch edge, so the trim DAC's settling is not the
-   cause. A rerun of the CI's tt seed 5 deck to 1.6 us with the preamplifier outputs saved repeated the
-   search exactly. At code 18 A's preamplifier output difference was -11.73 to -11.78 mV in the bit-1
-   decisions (decided 0) and -10.61 to -10.63 mV in the closing trials (decided 1), with the same input,
-   so the output drifts by about 1.1 mV (0.3 mV at the input) over those six clocks after the plates are
-   closed and the array moved, near a decision boundary of the latch. The source of that drift is not
-   found yet, and the row fails CI.
+   The other 22 seeds gave 0.10 to 1.05 mV, against the 0.6 mV of half a trim step that an exact search
+   leaves. In the tt run the kept code is one step above the nearest: trial code 18 decided 0 three times
+   on bit 1 and then 1 twice in the closing trials, with the same input.
+
+   Cause: the trim DAC's steering switches. Each segment's current reaches busp or busn through one of a
+   pair of switches, and the one that is on works as a cascode, so the segment's source node sits one
+   gate-source voltage below the code level. At minimum size (0.42/0.15 um) the kit's mismatch model gives
+   each switch about 56 mV of threshold sigma, so the two switches of a pair differ by about 80 mV sigma,
+   and the source node moves by that difference whenever the segment changes bus. The unit current (300 nA
+   a unit) slews it. In the tt seed 5 deck, rerun to 1.2 us with the trim nodes saved, the bit-1 and bit-0
+   sources moved by 111 and 96 mV, and the step from code 17 to 18 still had 2 mV of its 15 mV on the trim
+   divider at the latch edge, half a clock later (a time constant near 10 ns). So a trial code that
+   followed another one read up to 1.4 mV (about 0.3 mV at the input) away from the same code held, and the
+   closing trials, which alternate the code every clock, were biased. An earlier run of the pair alone with
+   the same code steps had settled within 0.03 mV, because it ran without mismatch, where the two switches
+   of a pair match and the source does not move, and it wrongly ruled settling out. The same deck rerun
+   with a relative tolerance of 1e-4 gave the same preamplifier outputs within 0.03 mV; the latch, close
+   to its threshold there, then decided the other way, so the simulator's tolerance only settles near-ties.
+
+   Fix: steering switches of 1/0.5 um, about 7 mV sigma each and 10 mV for a pair, on a source node of
+   about the same capacitance. With them the cmp_cal run at tt with 6 seeds
+   (``signoff sim signoff/sar_adc.toml cmp_cal --corner tt --samples 6``) gave a calibrated offset of
+   0.317 to 0.689 mV. The drawn pair grew from 224.7 to 234.5 um in width.
 
 Power run stopped by the memory limit
    adc_power holds about 7 GB. In the clean-clone run of this session it ran beside eight calibration
@@ -174,8 +185,9 @@ Power run stopped by the memory limit
    so the power row was not measured. Run alone afterwards on the same commit
    (``signoff sim signoff/sar_adc.toml adc_power --corner tt``), it gave 0.419 mW at tt with the extracted
    pair (analog 0.231, reference 0.078, controller 0.111 mW) in 12.6 CPU-minutes. A run of the calibration
-   deck holds about 1.9 GB, so eight of them beside adc_power fill the machine's 23 GB. The CI still runs
-   them side by side, so whether the memory suffices there is not settled.
+   deck holds about 1.9 GB, so seven of them beside adc_power fill the machine's 23 GB. ``make signoff`` now
+   runs seven benches at once (``SIGNOFF_CORES``), which leaves about 4 GB free with the power run among six
+   calibration runs.
 
 Layout
 ------
