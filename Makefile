@@ -15,8 +15,9 @@ spice/cdac_array.spice: scripts/gen_cdac.py
 pytest:
 	python3 -m pytest -q tests
 
-# seven runs at once: the 7 GB power run beside six calibration runs of 1.9 GB each leaves about 4 GB
-# of the machine's 23 GB free
+# seven runs at once, so that the 7 GB power run beside six calibration runs of 1.9 GB each fits in the
+# machine's 23 GB; adc_sine starts four simulations inside one run, so this does not bound the memory
+# (document Design failures, section Power run stopped by the memory limit)
 SIGNOFF_CORES ?= 7
 
 # the verdict is signoff's last line, and only SIGNOFF PASS is signed off

@@ -123,18 +123,20 @@ test or run that covers it, with its status in this project. A status names the 
        controller, the inputs held at the common mode through the source. Each test state's threshold is
        found by bisection of a level injected through 5 fF onto the top plates.
      - cmp_cal at every corner with 6 seeds, rows ``cal_offset``, ``cal_clocks`` and ``shift``. In
-       the clean-clone run of this session, on the extracted pair: calibration length 61.71 clocks
-       and spacing met at every corner and seed, but the calibrated offset reached 1.2505 mV (tt,
-       seed 5) and 1.2591 mV (ss_cold, seed 1) against 1.2 mV. Open.
+       the clean-clone run on commit dd3f9e0, on the extracted pair: calibration length 61.71 clocks,
+       spacing 15.25 to 18.60 mV and calibrated offset 0.0087 to 1.0323 mV over the 24 seeds (case 23).
+       Met.
    * - 17
      - The power row was not measured, because adc_power ran past 30 minutes.
      - high
      - The kit's ngspice settings load the controller's gate netlist in under 2 minutes. adc_power measures
        a steady conversion of the core with the gate netlist on transistors, reference charge included.
      - adc_power, row ``power``. adc_power gave 0.406 mW at tt in the session that built it, on the
-       schematic pair. In the clean-clone run of this session its ngspice run (about 7 GB) was
+       schematic pair. In the clean-clone run on commit e05bdd0 its ngspice run (about 7 GB) was
        stopped by the machine's memory limit while the calibration runs shared the memory. Run
-       alone afterwards on the same commit, with the extracted pair, it gave 0.419 mW. Open in CI.
+       alone afterwards on the same commit, with the extracted pair, it gave 0.419 mW. In the
+       clean-clone run on commit dd3f9e0, with seven runs at once, the memory limit stopped it again
+       beside adc_levels and adc_sine's four parts. Open, pending.
    * - 18
      - With CAL_EN low every conversion read about 10 LSB high.
      - medium
@@ -142,15 +144,15 @@ test or run that covers it, with its status in this project. A status names the 
        an edge. The holding registers' clock gates pass the clock while the first reset stage is low, so
        the codes start at 16.
      - adc_sine runs with CAL_EN low and prints ``offset_lsb``. offset_lsb is -0.00 and the sine
-       error 0.344 LSB in the clean-clone run of this session. Met.
+       error 0.344 LSB in the clean-clone run on commit dd3f9e0. Met.
    * - 19
      - The top plates' parasitic attenuated the 8 LSB between the calibration targets to 0.83 at tt, and
        two ff_hot seeds gave a spacing under 14 mV.
      - high
      - Preamplifier input pairs halved to 50 um. cmp_cal prints the attenuation and both residuals at every
        corner and seed, on the extracted pair.
-     - cmp_cal, row ``shift``. In the clean-clone run of this session, on the extracted pair, the
-       spacing is 15.19 to 18.52 mV and the attenuation 0.839 to 0.895. Met.
+     - cmp_cal, row ``shift``. In the clean-clone run on commit dd3f9e0, on the extracted pair, the
+       spacing is 15.25 to 18.60 mV. Met.
    * - 20
      - B's threshold in the first race of a conversion was not measured, although B comes on only 3.5
        clocks before it.
@@ -158,26 +160,38 @@ test or run that covers it, with its status in this project. A status names the 
      - race_threshold finds A's and B's thresholds in the first race of a conversion that follows a full
        one, against their steady moderate thresholds.
      - race_threshold at every corner, rows ``race_threshold_a`` and ``race_threshold_b`` (1 LSB).
-       In the clean-clone run of this session, A moves by 0.218 to 0.259 LSB and B by 0.118 to 0.182 LSB. Met.
+       In the clean-clone run on commit dd3f9e0, A moves by 0.212 to 0.268 LSB and B by 0.137 to 0.189 LSB. Met.
    * - 21
      - The clean-clone CI took 63 minutes, with the single adc_sine run on its critical path, and no bench
        printed its CPU time.
      - medium
      - Every bench prints ``cpu_s``. adc_sine runs as four parts side by side.
-     - The clean-clone run of ``.ci/run``, which in this session took 102 minutes of
-       wall time on 8 cores, and its benches printed 789 CPU-minutes, of which cmp_cal took 446.
-       Within 120 minutes, over the 30-minute aim.
+     - The clean-clone run of ``.ci/run`` on commit dd3f9e0 took 118 minutes of wall time on 8
+       cores with seven runs at once, and its benches printed 825 CPU-minutes, of which cmp_cal took
+       527. Within 120 minutes, over the 30-minute aim.
    * - 22
      - The half-step ratio of case 4 was not printed in CI, because no row used trim_step.
      - low
      - Rows ``half_step`` and ``trim_range`` of the project's own on trim_step.
-     - trim_step at every corner. Half-step ratio 0.5023 to 0.5033 and trim range 20.68 to 23.10 mV
-       in the clean-clone run of this session. Met.
+     - trim_step at every corner. Half-step ratio 0.5024 to 0.5030 and trim range 20.70 to 23.13 mV
+       in the clean-clone run on commit dd3f9e0. Met.
+   * - 23
+     - The calibrated offset reached 1.25 mV in two of 24 seeds on the extracted pair, against 0.6 mV
+       of half a step for an exact search.
+     - high
+     - The trim DAC's steering switches were minimum size, with about 80 mV sigma between the two of a
+       pair in the kit's mismatch model, so a segment's source node moved by that much on each change of
+       bus, slewed by the unit current, and a one-unit trim step settled with a time constant near 10 ns
+       against a half clock of 18 ns. Trials that followed another code were biased. The switches are
+       now 1/0.5 um (about 10 mV sigma for a pair).
+     - cmp_cal at every corner with 6 seeds, row ``cal_offset``: 0.0087 to 1.0323 mV in the
+       clean-clone run on commit dd3f9e0. Met.
 
-Status in the clean-clone run of ``.ci/run`` on commit e05bdd0, made in the session that drew the comparator
-pair, with every comparator bench on the pair's extraction: the runs named for cases 1, 2, 5, 6, 7, 14, 15,
-18, 19, 20 and 22 passed at every corner, and the controller testbench cases for 1, 4, 10 and 13 passed. For
-case 3, cmp_cal met the calibrated offset in 22 of 24 seeds and cmp_release missed its 0.1 mV (0.19 mV at
-tt, 0.23 mV at ff_hot). The power of cases 8, 11 and 17 was not measured in that run, and the calibrated
-offset of case 16 is open. Case 9 is closed by the pair's own sign-off run, which passed. Case 12 and the
-model parts of 7 and 13 wait for the model.
+Status in the clean-clone run of ``.ci/run`` on commit dd3f9e0, made in the session that closed the
+calibrated offset, with every comparator bench on the pair's extraction: the runs named for cases 1, 2, 5, 6,
+7, 14, 15, 16, 18, 19, 20, 22 and 23 passed at every corner, and the controller testbench cases for 1, 4, 10
+and 13 passed. For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its 0.1 mV
+(0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 was not measured in that run, because
+the machine's memory limit stopped adc_power. Case 9 is closed by the pair's own sign-off run, which passed
+in the same run. Case 12 and the model parts of 7 and 13 wait for the model. The crossings were run on commit
+e05bdd0, before the steering switches of case 23 changed, and not since.

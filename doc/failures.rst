@@ -177,7 +177,9 @@ Calibrated offset on the extracted pair
    Fix: steering switches of 1/0.5 um, about 7 mV sigma each and 10 mV for a pair, on a source node of
    about the same capacitance. With them the cmp_cal run at tt with 6 seeds
    (``signoff sim signoff/sar_adc.toml cmp_cal --corner tt --samples 6``) gave a calibrated offset of
-   0.317 to 0.689 mV. The drawn pair grew from 224.7 to 234.5 um in width.
+   0.317 to 0.689 mV. The drawn pair grew from 224.7 to 234.5 um in width. In the clean-clone run of
+   ``.ci/run`` on commit dd3f9e0 the calibrated offset was 0.0087 to 1.0323 mV over the 24 seeds (worst
+   0.689 mV at tt, 1.032 mV at ss_cold and ss_hot, 0.770 mV at ff_hot).
 
 Power run stopped by the memory limit
    adc_power holds about 7 GB. In the clean-clone run of this session it ran beside eight calibration
@@ -185,9 +187,14 @@ Power run stopped by the memory limit
    so the power row was not measured. Run alone afterwards on the same commit
    (``signoff sim signoff/sar_adc.toml adc_power --corner tt``), it gave 0.419 mW at tt with the extracted
    pair (analog 0.231, reference 0.078, controller 0.111 mW) in 12.6 CPU-minutes. A run of the calibration
-   deck holds about 1.9 GB, so seven of them beside adc_power fill the machine's 23 GB. ``make signoff`` now
-   runs seven benches at once (``SIGNOFF_CORES``), which leaves about 4 GB free with the power run among six
-   calibration runs.
+   deck holds about 1.9 GB, so seven of them beside adc_power fill the machine's 23 GB. ``make signoff`` then
+   ran seven benches at once (``SIGNOFF_CORES``), which leaves about 4 GB free with the power run among six
+   calibration runs. In the clean-clone run on commit dd3f9e0, with nothing else on the machine, the memory
+   limit stopped adc_power again: signoff started it after the calibration runs, beside the four adc_levels
+   runs and adc_sine, whose four parts run side by side inside one bench, about 15.6 GB together. Counting
+   benches does not bound the memory while one bench starts four simulations. Not fixed yet: the power run
+   has to hold less (the controller's gate netlist replaying a cosimulated run's decisions, in its own deck)
+   or adc_sine has to start fewer simulations at once.
 
 Layout
 ------

@@ -34,7 +34,7 @@ configuration the cell lists the layout, and every comparator bench runs on the 
 Floorplan
 ---------
 
-The block is 224.7 um wide and 280.8 um high. Rows run across it from bottom to top; A is on the left half and
+The block is 234.5 um wide and 280.8 um high. Rows run across it from bottom to top; A is on the left half and
 B is its mirror image on the right half. Each row has a channel of metal2 tracks below it (gates, the lower
 ends of resistors, the row's tap) and one above it (sources and drains, the upper ends of resistors).
 
@@ -174,19 +174,19 @@ done_a, done_b, da, db, winb               ports of ``cmp_pair``
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/cmp_pair.toml`` on commit 43df71f, in the session that merged the layout
-(SIGNOFF PASS: DRC, LVS with 284 devices and 33 ports, extraction, the ``pair_decide`` row at four corners
-and the planted fault):
+From ``signoff run signoff/cmp_pair.toml`` in the clean-clone run of ``.ci/run`` on commit dd3f9e0, with the
+trim DAC's steering switches at 1/0.5 um (SIGNOFF PASS: DRC, LVS, extraction, the ``pair_decide`` row at
+four corners and the planted fault):
 
 ============================== ========= ========= ========= =========
 Figure                         tt        ss_cold   ss_hot    ff_hot
 ============================== ========= ========= ========= =========
 t_mod_ns (limit 2.5)           1.103     2.246     1.685     0.801
 threshold of A, mV             -1.37     -1.01     -1.05     -1.68
-bench CPU, s                   102       104       99        101
+bench CPU, s                   112       119       119       123
 ============================== ========= ========= ========= =========
 
-``cmp_pair.area_um2`` = 63109, ``cmp_pair.wiring_fF`` = 3573 (capacitance only: the configuration keeps
+``cmp_pair.area_um2`` = 65861, ``cmp_pair.wiring_fF`` = 3596 (capacitance only: the configuration keeps
 parasitics = "c"). On the schematic, cmp_decide gave a moderate decision of 0.579 ns at tt and 1.161 ns at
 ss_cold in the clean-clone run of the first cut.
 

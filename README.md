@@ -29,13 +29,13 @@ comparator, calibration and converter rows below say so although the pair in the
 
 ![The drawn comparator pair](doc/img/cmp_pair.png)
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit e05bdd0, made in the session that
-drew the pair. That run took 102 minutes of wall time on 8 cores, and its benches printed 789 CPU-minutes
-(cmp_cal 446, adc_levels 163, adc_sine 81). Its verdict was `SIGNOFF FAIL`, because of the two misses in
-bold and the power run, which the machine's memory limit stopped (document Design failures, section
-Converter). Both now stand in `signoff/pending` with their reasons. Each CI run prints its own table
-(`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and parts that are not met or
-not built yet with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` on commit dd3f9e0, made in the session that
+closed the calibrated offset on the drawn pair. That run took 118 minutes of wall time on 8 cores, with
+seven sign-off runs at once, and its benches printed 825 CPU-minutes (cmp_cal 527, adc_levels 138, adc_sine
+72). Its verdict was `SIGNOFF FAIL` for one reason: the machine's memory limit stopped the power run, as in
+the run before it (document Design failures, section Converter). The power row stands in `signoff/pending`
+with that reason. Each CI run prints its own table (`build/signoff/sar_adc/spec/table.md`), and
+`signoff/pending` lists the rows and parts that are not met or not built yet with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -45,16 +45,16 @@ not built yet with their reasons.
 | Races won by A / by B | ≥ 1 each | 4 / 2 | 4 / 2 | 5 / 2 | 4 / 2 | adc_levels |
 | Latch clock B edges after the race | 0 | 0 | 0 | 0 | 0 | adc_levels |
 | Calibration length | ≤ 64 clocks | 61.7 | 61.7 | 61.7 | 61.7 | cmp_cal |
-| Calibrated offset, worst state and seed | ≤ 1.2 mV | **1.251** | **1.259** | 1.029 | 0.665 | cmp_cal |
-| Spacing between the comparators, worst seeds | 14 to 23 mV | 15.46 to 17.80 | 16.14 to 18.52 | 16.24 to 17.81 | 15.19 to 16.13 | cmp_cal |
-| Offset before trim, worst state and seed | reported | 6.15 | 6.34 | 5.70 | 6.55 | cmp_cal |
-| Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.155 | 0.259 / 0.118 | 0.224 / 0.174 | 0.218 / 0.182 | race_threshold |
-| Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.169 | 0.148 | 0.179 | 0.201 | cmp_noise |
+| Calibrated offset, worst state and seed | ≤ 1.2 mV | 0.689 | 1.032 | 1.032 | 0.770 | cmp_cal |
+| Spacing between the comparators, worst seeds | 14 to 23 mV | 15.98 to 17.30 | 16.77 to 18.60 | 16.76 to 18.18 | 15.25 to 16.96 | cmp_cal |
+| Offset before trim, worst state and seed | reported | 7.69 | 6.02 | 6.02 | 8.21 | cmp_cal |
+| Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.162 | 0.268 / 0.137 | 0.230 / 0.189 | 0.212 / 0.176 | race_threshold |
+| Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.170 | 0.148 | 0.179 | 0.202 | cmp_noise |
 | Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.103 | 2.246 | 1.685 | 0.801 | cmp_decide |
 | Held decision after the latch clock falls | ≥ 0.3 ns | 18.67 | 19.19 | 19.07 | 18.42 | strongarm_hold |
 | Half-step ratio of the search cell | 0.45 to 0.55 | 0.503 | 0.503 | 0.503 | 0.502 | trim_step |
-| Trim range either side of mid code | ≥ 18.6 mV | 21.10 | 22.09 | 20.68 | 20.74 | trim_step |
-| Threshold after a release at code 0 (project row, pending) | ≤ 0.1 mV | 0.189 | 0.163 | 0.003 | 0.232 | cmp_release |
+| Trim range either side of mid code | ≥ 18.6 mV | 21.11 | 22.12 | 20.70 | 20.73 | trim_step |
+| Threshold after a release at code 0 (project row, pending) | ≤ 0.1 mV | **0.174** | **0.163** | 0.003 | **0.232** | cmp_release |
 | Bias start-up, 0.1 µs ramp | ≤ 0.6 µs | 0.358 | 0.494 | 0.512 | 0.271 | bias_start |
 | VREF/R loop phase margin | ≥ 60° | 83.4 | 85.9 | 84.5 | 80.3 | bias_loop |
 | Sampler time constant, worst / spread | ≤ 3 / ≤ 0.3 ns | 0.219 / 0.103 | 0.372 / 0.233 | 0.309 / 0.160 | 0.180 / 0.082 | sampler |
@@ -62,15 +62,16 @@ not built yet with their reasons.
 | Controller bench failures, unknown outputs | 0 | 0, 0 | | | | ctrl_sim |
 | Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.19 / 0.16 | | | | ctrl_flow |
 | Controller routing violations | 0 | 0 | | | | ctrl_flow |
-| Total power, 2 MS/s | ≤ 0.6 mW | **not measured** (0.419 run alone) | | | | adc_power |
+| Total power, 2 MS/s | ≤ 0.6 mW | **not measured** (0.419 run alone on e05bdd0) | | | | adc_power |
 
-Empty cells are rows that the specification holds at the typical corner alone. The pair's own sign-off
-(`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no violation, LVS with 284 devices and
-33 ports, and the pair's moderate decision of 1.103 ns at tt and 2.246 ns at ss_cold (2.5 ns allowed).
-adc_power, run alone after that CI run on the same commit with the extracted pair, gave 0.419 mW at tt
-(`signoff sim signoff/sar_adc.toml adc_power --corner tt`). SNDR and the model's
-agreement wait for the model. The crossings of the specification's ranges that the four corners leave out
-are in the document Crossings.
+Empty cells are rows that the specification holds at the typical corner alone. Figures in bold are
+missed. The pair's own sign-off (`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no
+violation, LVS, and the pair's moderate decision of 1.103 ns at tt and 2.246 ns at ss_cold (2.5 ns
+allowed). adc_power, run alone on commit e05bdd0 with the extracted pair, gave 0.419 mW at tt
+(`signoff sim signoff/sar_adc.toml adc_power --corner tt`); it was not rerun after the trim DAC's steering
+switches changed. SNDR and the model's agreement wait for the model. The crossings of the specification's
+ranges that the four corners leave out are in the document Crossings; they were run on commit e05bdd0,
+before the steering switches changed, and not since.
 
 ## Tools
 
