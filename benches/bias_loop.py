@@ -2,6 +2,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -106,6 +107,7 @@ def main():
     print(f"phase_margin_deg = {margin:.2f}")
     print(f"unity_mhz = {crossing / 1e6:.3f}")
     print(f"dc_gain_db = {20 * math.log10(abs(gain[0])):.1f}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
 
 
 if __name__ == "__main__":

@@ -97,6 +97,7 @@ if t_first gt 0 & t_second gt t_first
 else
   echo no conversion came out of the controller
 end
+rusage time
 .endc
 
 .end

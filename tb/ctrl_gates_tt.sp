@@ -133,6 +133,7 @@ if t_first gt 0 & t_second gt t_first
 else
   echo no conversion came out of the gate netlist
 end
+rusage time
 .endc
 
 .end
