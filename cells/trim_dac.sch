@@ -13,7 +13,7 @@ T {they left on the isolated line, which avoids a 70 ns resettling of the mirror
 T {lvt switch: it must pass 0.9 v at ss_cold} 0 -930 0 0 0.2 0.2 {}
 T {steering switches 1/0.5 um, the on one works as a cascode. its source moves by the vth difference of the pair} 0 -540 0 0 0.2 0.2 {}
 T {when a unit changes bus, and the unit current slews it: 10 mv sigma here against 80 mv at minimum size,} 0 -515 0 0 0.2 0.2 {}
-T {where a one-unit step took over 15 ns to settle and biased the calibration's trials} 0 -490 0 0 0.2 0.2 {}
+T {where a one-unit step settled with a time constant near 10 ns and biased the calibration's trials} 0 -490 0 0 0.2 0.2 {}
 T {the buses reach the outputs directly in low-noise mode and through r_a / (r_a + r_b) = 0.27 in moderate,} 0 -260 0 0 0.2 0.2 {}
 T {which is the moderate over low-noise gm ratio, so a step is 1.2 mv in both modes from the same units} 0 -235 0 0 0.2 0.2 {}
 T {lvt pmos bus switches: the buses sit at 0.9 to 1.7 v, where a standard pmos is weak at ss_cold} 0 -210 0 0 0.2 0.2 {}

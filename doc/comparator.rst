@@ -69,9 +69,11 @@ dumped to VDD otherwise, so ``half`` moves the threshold down by exactly half a 
 Each segment steers through a pair of nfet_01v8 switches, W = 1 um and L = 0.5 um. The switch that is on
 works as a cascode, so the segment's source node sits one gate-source voltage below the code level, and it
 moves by the threshold difference of the pair whenever the segment changes bus, slewed by the unit current.
-At minimum size (0.42/0.15 um) that difference has about 80 mV sigma in the kit's mismatch model, and a
-one-unit step took some 10 ns to settle, which biased the calibration's trials (document Design failures,
-section Calibrated offset on the extracted pair). At 1/0.5 um it has about 10 mV sigma.
+At minimum size (0.42/0.15 um) that difference has about 80 mV sigma by the kit's mismatch formula
+(computed from its parameters), and in a rerun of a calibration deck of the clean-clone run on commit
+e05bdd0 (extracted pair, tt, seed 5) a one-unit step settled with a time constant near 10 ns, which biased
+the calibration's trials (document Design failures, section Calibrated offset on the extracted pair). At
+1/0.5 um the formula gives about 10 mV sigma.
 
 The units run at the low-noise current in both modes. In low-noise mode the buses reach the outputs
 directly. In moderate mode each bus reaches its output through a res_high_po divider, r_a from VDD to the

@@ -180,9 +180,10 @@ test or run that covers it, with its status in this project. A status names the 
        of half a step for an exact search.
      - high
      - The trim DAC's steering switches were minimum size, with about 80 mV sigma between the two of a
-       pair in the kit's mismatch model, so a segment's source node moved by that much on each change of
+       pair by the kit's mismatch formula, so a segment's source node moved by that much on each change of
        bus, slewed by the unit current, and a one-unit trim step settled with a time constant near 10 ns
-       against a half clock of 18 ns. Trials that followed another code were biased. The switches are
+       against a half clock of 18 ns (rerun of the tt seed 5 calibration deck of the clean-clone run on
+       commit e05bdd0, extracted pair). Trials that followed another code were biased. The switches are
        now 1/0.5 um (about 10 mV sigma for a pair).
      - cmp_cal at every corner with 6 seeds, row ``cal_offset``: 0.0087 to 1.0323 mV in the
        clean-clone run on commit dd3f9e0. Met.

@@ -161,21 +161,25 @@ Calibrated offset on the extracted pair
 
    Cause: the trim DAC's steering switches. Each segment's current reaches busp or busn through one of a
    pair of switches, and the one that is on works as a cascode, so the segment's source node sits one
-   gate-source voltage below the code level. At minimum size (0.42/0.15 um) the kit's mismatch model gives
-   each switch about 56 mV of threshold sigma, so the two switches of a pair differ by about 80 mV sigma,
+   gate-source voltage below the code level. At minimum size (0.42/0.15 um) the kit's mismatch formula for
+   nfet_01v8 gives each switch about 56 mV of threshold sigma (computed from its parameters, not simulated),
+   so the two switches of a pair differ by about 80 mV sigma,
    and the source node moves by that difference whenever the segment changes bus. The unit current (300 nA
-   a unit) slews it. In the tt seed 5 deck, rerun to 1.2 us with the trim nodes saved, the bit-1 and bit-0
+   a unit) slews it. In the tt seed 5 calibration deck of the clean-clone run on commit e05bdd0 (extracted
+   pair, mismatch on), rerun by hand to 1.2 us with the trim nodes saved, the bit-1 and bit-0
    sources moved by 111 and 96 mV, and the step from code 17 to 18 still had 2 mV of its 15 mV on the trim
    divider at the latch edge, half a clock later (a time constant near 10 ns). So a trial code that
    followed another one read up to 1.4 mV (about 0.3 mV at the input) away from the same code held, and the
    closing trials, which alternate the code every clock, were biased. An earlier run of the pair alone with
    the same code steps had settled within 0.03 mV, because it ran without mismatch, where the two switches
    of a pair match and the source does not move, and it wrongly ruled settling out. The same deck rerun
-   with a relative tolerance of 1e-4 gave the same preamplifier outputs within 0.03 mV; the latch, close
-   to its threshold there, then decided the other way, so the simulator's tolerance only settles near-ties.
+   with a relative tolerance of 1e-4 gave the same preamplifier outputs within 0.03 mV up to the first
+   closing trial, where the latch, close to its threshold, decided the other way (the runs part from
+   there), so the simulator's tolerance only settles near-ties.
 
-   Fix: steering switches of 1/0.5 um, about 7 mV sigma each and 10 mV for a pair, on a source node of
-   about the same capacitance. With them the cmp_cal run at tt with 6 seeds
+   Fix: steering switches of 1/0.5 um, about 7 mV sigma each and 10 mV for a pair by the same formula, on
+   a source node of about the same capacitance. With them the cmp_cal run at tt with 6 seeds, on the tree
+   of commit dd3f9e0 with the extracted pair
    (``signoff sim signoff/sar_adc.toml cmp_cal --corner tt --samples 6``) gave a calibrated offset of
    0.317 to 0.689 mV. The drawn pair grew from 224.7 to 234.5 um in width. In the clean-clone run of
    ``.ci/run`` on commit dd3f9e0 the calibrated offset was 0.0087 to 1.0323 mV over the 24 seeds (worst

@@ -196,7 +196,8 @@ prints the slower. The pair sees 5.5 pF on each top plate behind a floating 1 kO
 come through ``sky130_fd_sc_hd__clkbuf_4`` and ``da``, ``db``, ``winb`` drive ``sky130_fd_sc_hd__buf_1``; the
 bias currents come from the bias cell's schematic.
 
-Wiring on the nets that set the decision time (comparator A, fF, coupling included):
+Wiring on the nets that set the decision time (comparator A, fF, coupling included), summed from the
+extraction of commit dd3f9e0 (``signoff extract signoff/cmp_pair.toml cmp_pair``):
 
 ======================================== =========
 Net                                      Wiring
