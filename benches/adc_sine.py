@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim import codes, conversion  # noqa: E402
+from sustrim.memory import wait_for_memory  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -16,6 +17,10 @@ BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 CYCLES_PER_SAMPLE = 7 / 16
 PARTS = 4
 PER_PART = 4
+# each part's ngspice holds about 2.3 GB; sign-off runs other benches beside this one, so two at a time
+AT_ONCE = 2
+PART_GB = 3.0
+PAUSE_S = 10.0
 
 # the first conversion of each part follows reset at once, so each part converts one more and drops it
 DECK = """adc_sine part {part}: conversions {first} to {last} of a near-nyquist sine at full rate
@@ -73,7 +78,8 @@ def write_parts(folder):
     for part in range(PARTS):
         first = part * PER_PART
         phase = 10 + 270 * part - 157.5
-        stop = 0.1e-6 + (PER_PART + 1) * 14 * period + 0.3e-6
+        # the last dvalid pulse rises about 0.1 us after the last conversion's 14 clocks and lasts one clock
+        stop = 0.1e-6 + (PER_PART + 1) * 14 * period + 0.15e-6
         part_folder = folder / f"part{part}"
         part_folder.mkdir(exist_ok=True)
         deck = DECK.format(part=part, first=first, last=first + PER_PART - 1, header=os.environ["SIGNOFF_HEADER"],
@@ -83,29 +89,32 @@ def write_parts(folder):
 
 
 def run_parts(folder):
-    """Runs the parts side by side, one ngspice each."""
-    running = []
-    for part in range(PARTS):
-        part_folder = folder / f"part{part}"
-        log = open(part_folder / "adc_sine.log", "w")
-        running.append((part_folder, log, subprocess.Popen(["ngspice", "-b", "adc_sine.sp"], cwd=part_folder,
-                                                           stdout=log, stderr=subprocess.STDOUT)))
-    failed = []
-    for part_folder, log, process in running:
+    """Runs the parts AT_ONCE at a time, one ngspice each, and fails if any of them failed."""
+    waiting = list(range(PARTS))
+    running, failed, pauses = [], [], 0
+    while waiting or running:
+        while waiting and len(running) < AT_ONCE:
+            pauses += wait_for_memory(PART_GB, pause=PAUSE_S)
+            part_folder = folder / f"part{waiting.pop(0)}"
+            log = open(part_folder / "adc_sine.log", "w")
+            running.append((part_folder, log, subprocess.Popen(["ngspice", "-b", "adc_sine.sp"], cwd=part_folder,
+                                                               stdout=log, stderr=subprocess.STDOUT)))
+        part_folder, log, process = running.pop(0)
         process.wait()
         log.close()
         text = (part_folder / "adc_sine.log").read_text()
         if process.returncode != 0 or "error" in text.lower():
             failed.append(part_folder.name)
     if failed:
-        raise SystemExit(f"ngspice failed in {', '.join(failed)}; see adc_sine.log there")
+        raise SystemExit(f"ngspice failed in {', '.join(sorted(failed))}; see adc_sine.log there")
+    return pauses * PAUSE_S
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     half = float(os.environ["SIGNOFF_VDD"]) / 2
     write_parts(folder)
-    run_parts(folder)
+    waited = run_parts(folder)
 
     samples = []
     for part in range(PARTS):
@@ -123,6 +132,7 @@ def main():
     print(f"error_lsb = {max(abs(residual) for residual in residuals):.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    print(f"memory_wait_s = {waited:.0f}")
     return 0
 
 

@@ -10,7 +10,7 @@ adc_sine, adc_power) are not run at the crossings.
 
 ::
 
-   signoff sim signoff/extra/crossings.toml tgate_r sampler bias_start bias_loop cmp_decide cmp_noise trim_step strongarm_hold --corner ss_cold_high,ff_cold,ff_hot_low,ff_passives_high,ss_passives_low -j 6 --out build/crossings
+   signoff sim signoff/extra/crossings.toml tgate_r sampler bias_start bias_loop cmp_decide cmp_noise trim_step strongarm_hold --corner ss_cold_high,ff_cold,ff_hot_low,ff_passives_high,ss_passives_low -j 5 --out build/crossings
 
 .. list-table::
    :header-rows: 1
@@ -56,43 +56,43 @@ adc_sine, adc_power) are not run at the crossings.
      - at most 0.6
      - met on the schematic
    * - decide_mod
-     - 1.132
-     - 0.7521
-     - 1.075
+     - 1.133
+     - 0.7526
+     - 1.076
      - 0.8003
      - 2.248
      - at most 2.5
      - met on the schematic
    * - half_step
-     - 0.5027
+     - 0.5025
+     - 0.5024
+     - 0.5027 to 0.5028
      - 0.5025
      - 0.5027
-     - 0.5025
-     - 0.5032 to 0.5033
      - at least 0.45, at most 0.55
      - met on the schematic
    * - ln_gain_ratio
-     - 0.9372 to 1
-     - 0.9398 to 1
-     - 0.9697 to 1
-     - 0.9703 to 1
-     - 0.9349 to 1
+     - 0.9371 to 1
+     - 0.9399 to 1
+     - 0.9698 to 1
+     - 0.9704 to 1
+     - 0.9348 to 1
      - at least 0.9
      - met on the schematic
    * - ln_headroom_mv
      - 1244 to 1246
      - 1213 to 1214
      - 643 to 643.9
-     - 976.6 to 977.5
-     - 903.8 to 905.1
+     - 976.7 to 977.5
+     - 903.7 to 905.1
      - at least 0
      - met on the schematic
    * - noise_ln
-     - 0.1543
-     - 0.1635
-     - 0.1914
-     - 0.1965
-     - 0.1502
+     - 0.1538
+     - 0.164
+     - 0.1927
+     - 0.198
+     - 0.1496
      - at most 0.6
      - met on the schematic
    * - sampler_ref_tau
@@ -144,11 +144,11 @@ adc_sine, adc_power) are not run at the crossings.
      - at most 1.5
      - met on the schematic
    * - trim_range
-     - 21.36 to 22.49
-     - 21.27 to 22.48
-     - 21.03 to 21.3
-     - 20.4 to 20.85
-     - 22.3 to 23.51
+     - 21.38 to 22.51
+     - 21.26 to 22.47
+     - 21.03 to 21.29
+     - 20.39 to 20.84
+     - 22.33 to 23.53
      - at least 18.6
      - met on the schematic
 
@@ -158,8 +158,8 @@ Whole status table of the run, as signoff printed it:
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | low-noise-mode input-referred noise, preamplifier .noise plus latch estimate | at most 0.6 | 0.1965 | mV | ff_passives_high | 0.1502 | 0.1965 | met on the schematic |
-   | moderate-mode decision time, 25 uV beyond threshold | at most 2.5 | 2.248 | ns | ss_passives_low | 0.7521 | 2.248 | met on the schematic |
+   | low-noise-mode input-referred noise, preamplifier .noise plus latch estimate | at most 0.6 | 0.198 | mV | ff_passives_high | 0.1496 | 0.198 | met on the schematic |
+   | moderate-mode decision time, 25 uV beyond threshold | at most 2.5 | 2.2484 | ns | ss_passives_low | 0.7526 | 2.2484 | met on the schematic |
    | bias generator start-up, supply at its level to every output within 1 % | at most 0.6 | 0.5224 | us | ff_passives_high ramp_us=0.1 | 0 | 0.5224 | met on the schematic |
    | phase margin of the trim reference loop in the bias generator | at least 60 | 80.94 | deg | ff_hot_low | 80.94 | 85.34 | met on the schematic |
    | top-plate switch resistance to VCM at 0.9 V | at most 1.5 | 0.93314 | kOhm | ss_passives_low | 0.20248 | 0.93314 | met on the schematic |
@@ -167,8 +167,8 @@ Whole status table of the run, as signoff printed it:
    | variation of the input tracking time constant over 0 to 1.2 V | at most 0.3 | 0.1722 | ns | ss_passives_low | 0.0709 | 0.1722 | met on the schematic |
    | reference switch time constant of the largest net, worst of VREF and VSS | at most 3 | 2.2181 | ns | ss_cold_high | 0.6953 | 2.2181 | met on the schematic |
    | least gap between the input, VREF and VSS switches of a bottom-plate net (break-before-make) | at least 0 | 102.2 | ps | ff_passives_high | 102.2 | 233.7 | met on the schematic |
-   | low-noise preamplifier input devices, V_DS - 4 U_T at trim codes 0, 15, 16 and 31 | at least 0 | 643.03 | mV | ff_hot_low | 643.03 | 1245.8 | met on the schematic |
-   | low-noise preamplifier gain at trim codes 0, 15, 16 and 31 over its gain at code 16 | at least 0.9 | 0.9349 |  | ss_passives_low | 0.9349 | 1 | met on the schematic |
+   | low-noise preamplifier input devices, V_DS - 4 U_T at trim codes 0, 15, 16 and 31 | at least 0 | 643.04 | mV | ff_hot_low | 643.04 | 1245.7 | met on the schematic |
+   | low-noise preamplifier gain at trim codes 0, 15, 16 and 31 over its gain at code 16 | at least 0.9 | 0.9348 |  | ss_passives_low | 0.9348 | 1 | met on the schematic |
    | latch outputs held after the latch clock falls, the controller's input hold | at least 0.3 | 18.412 | ns | ff_cold | 18.412 | 19.185 | met on the schematic |
-   | search cell over one trim code step at mid code, so the kept code is the nearest to the null | at least 0.45, at most 0.55 | 0.5033 |  | ss_passives_low | 0.5025 | 0.5033 | met on the schematic |
-   | trim range either side of mid code at the comparator input, covering the random offset | at least 18.6 | 20.396 | mV | ff_passives_high | 20.396 | 23.506 | met on the schematic |
+   | search cell over one trim code step at mid code, so the kept code is the nearest to the null | at least 0.45, at most 0.55 | 0.5028 |  | ff_hot_low | 0.5024 | 0.5028 | met on the schematic |
+   | trim range either side of mid code at the comparator input, covering the random offset | at least 18.6 | 20.388 | mV | ff_passives_high | 20.388 | 23.535 | met on the schematic |

@@ -187,6 +187,17 @@ test or run that covers it, with its status in this project. A status names the 
        now 1/0.5 um (about 10 mV sigma for a pair).
      - cmp_cal at every corner with 6 seeds, row ``cal_offset``: 0.0087 to 1.0323 mV in the
        clean-clone run on commit dd3f9e0. Met.
+   * - 24
+     - The comparator thresholds depend on the simulator's time-step control. With trtol 7 instead of the
+       1 that ngspice sets for decks with XSPICE devices, comparator B's threshold at a given trim code
+       moved by about 3 mV, and the ss_cold seed 2 calibration deck gave 1.93 mV instead of 1.03 mV
+       (reruns by hand of the clean-clone run's decks on commit dd3f9e0).
+     - medium
+     - The converter benches keep trtol 1, so no bench was sped up this way. cmp_release was rerun at
+       trtol 1 and with a relative tolerance of 1e-4, and the plates' move that sets its figure stayed at
+       0.173 mV.
+     - The comparator benches that run at trtol 7 (cmp_decide, cmp_noise, trim_step, race_threshold) were
+       not rerun at trtol 1. Open.
 
 Status in the clean-clone run of ``.ci/run`` on commit dd3f9e0, made in the session that closed the
 calibrated offset, with every comparator bench on the pair's extraction: the runs named for cases 1, 2, 5, 6,
@@ -195,4 +206,5 @@ and 13 passed. For case 3, cmp_cal met the calibrated offset at every seed and c
 (0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 was not measured in that run, because
 the machine's memory limit stopped adc_power. Case 9 is closed by the pair's own sign-off run, which passed
 in the same run. Case 12 and the model parts of 7 and 13 wait for the model. The crossings were run on commit
-e05bdd0, before the steering switches of case 23 changed, and not since.
+e05bdd0 and again with ``make crossings`` on the cells of commit dd3f9e0, after the steering switches of case
+23 changed, and every row was met there.

@@ -70,8 +70,8 @@ violation, LVS, and the pair's moderate decision of 1.103 ns at tt and 2.246 ns 
 allowed). adc_power, run alone on commit e05bdd0 with the extracted pair, gave 0.419 mW at tt
 (`signoff sim signoff/sar_adc.toml adc_power --corner tt`); it was not rerun after the trim DAC's steering
 switches changed. SNDR and the model's agreement wait for the model. The crossings of the specification's
-ranges that the four corners leave out are in the document Crossings; they were run on commit e05bdd0,
-before the steering switches changed, and not since.
+ranges that the four corners leave out are in the document Crossings. They were rerun with `make crossings`
+on the cells of commit dd3f9e0, after the steering switches changed, and every row was met.
 
 ## Tools
 
