@@ -15,8 +15,8 @@ spice/cdac_array.spice: scripts/gen_cdac.py
 pytest:
 	python3 -m pytest -q tests
 
-# seven runs at once, so that the 7 GB power run beside six calibration runs of 1.9 GB each fits in the
-# machine's 23 GB; adc_sine starts four simulations inside one run, so this does not bound the memory
+# seven runs at once: a converter-level run holds up to 2.5 GB, and adc_sine's second part and adc_power's
+# gate netlist (5.4 GB) wait for free memory before they start, so all fits in the machine's 23 GB
 # (document Design failures, section Power run stopped by the memory limit)
 SIGNOFF_CORES ?= 7
 

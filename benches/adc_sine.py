@@ -17,7 +17,7 @@ BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 CYCLES_PER_SAMPLE = 7 / 16
 PARTS = 4
 PER_PART = 4
-# each part's ngspice holds about 2.3 GB; sign-off runs other benches beside this one, so two at a time
+# each part's ngspice holds about 2 GB, and sign-off runs other benches beside this one, so two at a time
 AT_ONCE = 2
 PART_GB = 3.0
 PAUSE_S = 10.0

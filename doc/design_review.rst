@@ -132,11 +132,10 @@ test or run that covers it, with its status in this project. A status names the 
      - The kit's ngspice settings load the controller's gate netlist in under 2 minutes. adc_power measures
        a steady conversion of the core with the gate netlist on transistors, reference charge included.
      - adc_power, row ``power``. adc_power gave 0.406 mW at tt in the session that built it, on the
-       schematic pair. In the clean-clone run on commit e05bdd0 its ngspice run (about 7 GB) was
-       stopped by the machine's memory limit while the calibration runs shared the memory. Run
-       alone afterwards on the same commit, with the extracted pair, it gave 0.419 mW. In the
-       clean-clone run on commit dd3f9e0, with seven runs at once, the memory limit stopped it again
-       beside adc_levels and adc_sine's four parts. Open, pending.
+       schematic pair. In the clean-clone runs on commits e05bdd0 and dd3f9e0 its ngspice run (about
+       7 GB) was stopped by the machine's memory limit. adc_power now runs the core with the
+       controller's RTL and then the gate netlist alone, replaying the core's decisions, and adc_sine
+       runs two parts at a time. In the clean-clone run on commit 6962d72 it gave 0.4186 mW at tt. Met.
    * - 18
      - With CAL_EN low every conversion read about 10 LSB high.
      - medium
@@ -165,10 +164,10 @@ test or run that covers it, with its status in this project. A status names the 
      - The clean-clone CI took 63 minutes, with the single adc_sine run on its critical path, and no bench
        printed its CPU time.
      - medium
-     - Every bench prints ``cpu_s``. adc_sine runs as four parts side by side.
-     - The clean-clone run of ``.ci/run`` on commit dd3f9e0 took 118 minutes of wall time on 8
-       cores with seven runs at once, and its benches printed 825 CPU-minutes, of which cmp_cal took
-       527. Within 120 minutes, over the 30-minute aim.
+     - Every bench prints ``cpu_s``. adc_sine runs as four parts, two at a time.
+     - The clean-clone run of ``.ci/run`` on commit 6962d72 took 110 minutes of wall time on 8
+       cores with seven runs at once, and its benches printed 749 CPU-minutes, of which cmp_cal took
+       473. Within 120 minutes, over the 30-minute aim.
    * - 22
      - The half-step ratio of case 4 was not printed in CI, because no row used trim_step.
      - low
@@ -199,12 +198,12 @@ test or run that covers it, with its status in this project. A status names the 
      - The comparator benches that run at trtol 7 (cmp_decide, cmp_noise, trim_step, race_threshold) were
        not rerun at trtol 1. Open.
 
-Status in the clean-clone run of ``.ci/run`` on commit dd3f9e0, made in the session that closed the
-calibrated offset, with every comparator bench on the pair's extraction: the runs named for cases 1, 2, 5, 6,
-7, 14, 15, 16, 18, 19, 20, 22 and 23 passed at every corner, and the controller testbench cases for 1, 4, 10
-and 13 passed. For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its 0.1 mV
-(0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 was not measured in that run, because
-the machine's memory limit stopped adc_power. Case 9 is closed by the pair's own sign-off run, which passed
-in the same run. Case 12 and the model parts of 7 and 13 wait for the model. The crossings were run on commit
-e05bdd0 and again with ``make crossings`` on the cells of commit dd3f9e0, after the steering switches of case
-23 changed, and every row was met there.
+Status in the clean-clone run of ``.ci/run`` on commit 6962d72, with every comparator bench on the pair's
+extraction: the runs named for cases 1, 2, 5, 6, 7, 14, 15, 16, 17, 18, 19, 20, 21, 22 and 23 passed at every
+corner, and the controller testbench cases for 1, 4, 10 and 13 passed. Every row figure of that run that the
+results table shows is the same as in the run on commit dd3f9e0, except the power, which CI measured for the
+first time (0.4186 mW). For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed
+its 0.1 mV (0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 is met. Case 9 is closed by
+the pair's own sign-off run, which passed in the same run. Case 12 and the model parts of 7 and 13 wait for
+the model. Case 24 is open. The crossings were run on commit e05bdd0 and again with ``make crossings`` on the
+cells of commit dd3f9e0, after the steering switches of case 23 changed, and every row was met there.

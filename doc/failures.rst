@@ -212,17 +212,20 @@ Power run stopped by the memory limit
    Fix: adc_power runs two simulations, one after the other. The converter core with the controller's RTL
    gives the analog supply and the reference and records the core's decisions. The controller's gate
    netlist then runs alone, with the same clock and reset, and replays those decisions through buffers
-   like the core's. Its outputs are loaded by the core's own input buffers on a supply that is not counted,
-   and it gives the controller supply. The replay must give the same code, with its dvalid pulses within
+   like the core's output buffers. Their supply is counted as decision drive, which counts their own
+   switching a second time. The netlist's outputs are loaded by the core's own input buffers on a supply
+   that is not counted, and it gives the controller supply. The replay must give the same code, with its dvalid pulses within
    1 ns of the core run's. Measured with ps during ``signoff sim signoff/sar_adc.toml adc_power --corner
    tt`` on the tree of commit 4be5c8a with these changes, the core run held about 2.0 GB and the gate
    netlist's run 5.4 GB, against 7.07 GB for the two together. That run gave 0.4186 mW (analog 0.2312,
    reference 0.0761, controller 0.1107, decision drive 0.0007 mW) at code 700 in 19.3 CPU-minutes.
-   adc_sine now runs two of its parts at a time. Each converter-level run holds 2.3 to 2.5 GB, so seven sign-off
-   runs with adc_sine's second part and the gate netlist's run among them could still reach 23 GB. Both
-   benches therefore wait, checking every 10 s up to 90 times, until the machine has the memory free
-   (7.5 GB for the gate netlist, 3 GB for a sine part) before they start it. Each prints the seconds it
-   waited.
+   adc_sine now runs two of its parts at a time. Each converter-level run holds 1.9 to 2.5 GB, so seven
+   sign-off runs with adc_sine's second part and the gate netlist's run among them could still reach
+   23 GB. Both benches therefore wait, checking every 10 s up to 90 times, until the machine has the memory
+   free (7.5 GB for the gate netlist, 3 GB for a sine part) before they start it. Each prints the seconds
+   it waited. In the clean-clone run of ``.ci/run`` on commit 6962d72 neither had to wait, the machine's
+   used memory peaked at 19.1 GB (``free``, sampled every 30 s by a loop started beside the run), and the power row was met with
+   0.4186 mW at tt.
 
 Layout
 ------

@@ -29,13 +29,13 @@ comparator, calibration and converter rows below say so although the pair in the
 
 ![The drawn comparator pair](doc/img/cmp_pair.png)
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit dd3f9e0, made in the session that
-closed the calibrated offset on the drawn pair. That run took 118 minutes of wall time on 8 cores, with
-seven sign-off runs at once, and its benches printed 825 CPU-minutes (cmp_cal 527, adc_levels 138, adc_sine
-72). Its verdict was `SIGNOFF FAIL` for one reason: the machine's memory limit stopped the power run, as in
-the run before it (document Design failures, section Converter). The power row stands in `signoff/pending`
-with that reason. Each CI run prints its own table (`build/signoff/sar_adc/spec/table.md`), and
-`signoff/pending` lists the rows and parts that are not met or not built yet with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 6962d72, with an empty HOME and
+nothing else on the machine. That run took 110 minutes of wall time on 8 cores, with seven sign-off runs at
+once, and its benches printed 749 CPU-minutes (cmp_cal 473, adc_levels 109, adc_sine 61, race_threshold
+41). The pair's sign-off gave `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the only rows that
+failed are those in `signoff/pending`, the release row and the two rows that wait for the model. Each CI
+run prints its own table (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and
+parts that are not met or not built yet with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -62,16 +62,17 @@ with that reason. Each CI run prints its own table (`build/signoff/sar_adc/spec/
 | Controller bench failures, unknown outputs | 0 | 0, 0 | | | | ctrl_sim |
 | Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.19 / 0.16 | | | | ctrl_flow |
 | Controller routing violations | 0 | 0 | | | | ctrl_flow |
-| Total power, 2 MS/s | ≤ 0.6 mW | **not measured** (0.419 run alone on e05bdd0) | | | | adc_power |
+| Total power, 2 MS/s | ≤ 0.6 mW | 0.419 | | | | adc_power |
 
 Empty cells are rows that the specification holds at the typical corner alone. Figures in bold are
 missed. The pair's own sign-off (`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no
 violation, LVS, and the pair's moderate decision of 1.103 ns at tt and 2.246 ns at ss_cold (2.5 ns
-allowed). adc_power, run alone on commit e05bdd0 with the extracted pair, gave 0.419 mW at tt
-(`signoff sim signoff/sar_adc.toml adc_power --corner tt`); it was not rerun after the trim DAC's steering
-switches changed. SNDR and the model's agreement wait for the model. The crossings of the specification's
-ranges that the four corners leave out are in the document Crossings. They were rerun with `make crossings`
-on the cells of commit dd3f9e0, after the steering switches changed, and every row was met.
+allowed). The power is 0.2312 mW from the analog supply, 0.0761 mW from the reference, 0.1107 mW for the
+controller's gate netlist and 0.0007 mW of decision drive. adc_power runs the core with the controller's RTL
+and then the gate netlist alone, replaying the core's decisions (document Design failures, section Power run
+stopped by the memory limit). SNDR and the model's agreement wait for the model. The crossings of the
+specification's ranges that the four corners leave out are in the document Crossings. They were rerun with
+`make crossings` on the cells of commit dd3f9e0, after the steering switches changed, and every row was met.
 
 ## Tools
 
