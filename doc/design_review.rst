@@ -196,14 +196,18 @@ test or run that covers it, with its status in this project. A status names the 
        trtol 1 and with a relative tolerance of 1e-4, and the plates' move that sets its figure stayed at
        0.173 mV.
      - The comparator benches that run at trtol 7 (cmp_decide, cmp_noise, trim_step, race_threshold) were
-       not rerun at trtol 1. Open.
+       rerun at tt with trtol 1 on the tree of commit 47098a9 (``signoff sim`` on a copy with
+       ``.options trtol=1`` in each deck). Every figure was the same to its printed digits, because
+       their maximum steps (2 to 5 ps, 0.5 ns for race_threshold) set the time step. The other corners
+       were not rerun. Closed at tt.
 
 Status in the clean-clone run of ``.ci/run`` on commit 6962d72, with every comparator bench on the pair's
 extraction: the runs named for cases 1, 2, 5, 6, 7, 14, 15, 16, 17, 18, 19, 20, 21, 22 and 23 passed at every
 corner, and the controller testbench cases for 1, 4, 10 and 13 passed. Every row figure of that run that the
 results table shows is the same as in the run on commit dd3f9e0, except the power, which CI measured for the
-first time (0.4186 mW). For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed
-its 0.1 mV (0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 is met. Case 9 is closed by
-the pair's own sign-off run, which passed in the same run. Case 12 and the model parts of 7 and 13 wait for
-the model. Case 24 is open. The crossings were run on commit e05bdd0 and again with ``make crossings`` on the
-cells of commit dd3f9e0, after the steering switches of case 23 changed, and every row was met there.
+first time (0.4186 mW). For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its
+0.1 mV (0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 is met. Case 9 is closed by the
+pair's own sign-off run, which passed in the same run. Case 12 and the model parts of 7 and 13 wait for the
+model. Case 24 was checked at tt outside CI. The crossings were run on commit e05bdd0 and again with ``make
+crossings`` on the cells of commit dd3f9e0, after the steering switches of case 23 changed, and every row was
+met there.
