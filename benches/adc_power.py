@@ -43,9 +43,9 @@ set ng_nomodcheck
 """
 
 # clock, reset and the controller's static inputs, the same in both runs
-DRIVE = """vclock clock 0 pulse(0 {{vdd}} 0 100p 100p {{period/2-100p}} {{period}})
+DRIVE = """vclock clock 0 pulse(0 {vdd} 0 100p 100p {period/2-100p} {period})
 rclock clock clk 200
-vreset reset 0 pwl(0 0 10n 0 10.1n {{vdd}})
+vreset reset 0 pwl(0 0 10n 0 10.1n {vdd})
 rreset reset rst_n 200
 
 * calibration skipped and no test state
@@ -133,9 +133,9 @@ rlogic logic vdd_logic 0.5
 clogic vdd_logic 0 1n
 
 {drive}
-* the core run's decisions, through the core's own output buffers on a supply of their own: their internal
-* switching is already in the core run's analog supply, and the charge they put into the controller's
-* inputs is counted here as the decision drive
+* the core run's decisions through copies of the core's output buffers, whose supply is counted as the
+* decision drive: it holds the charge into the controller's inputs, and the copies' own switching, which the
+* core run has already counted once
 vdrive drive 0 {{vdd}}
 rdrive drive vdd_drive 0.5
 cdrive vdd_drive 0 1n
@@ -235,7 +235,7 @@ def main():
     (folder / "sar_ctrl_cosim.spice").write_text(cosim)
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     common = dict(header=header, sc_hd=STANDARD_CELLS, root=ROOT, period=PERIOD, stop=STOP, max_step=MAX_STEP,
-                  drive=DRIVE.format())
+                  drive=DRIVE)
 
     amps = ("meas tran analog_amps avg vsupply#branch from=$&window_start to=$&window_stop\n"
             "meas tran reference_amps avg vreference#branch from=$&window_start to=$&window_stop")
