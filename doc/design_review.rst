@@ -135,7 +135,8 @@ test or run that covers it, with its status in this project. A status names the 
        schematic pair. In the clean-clone runs on commits e05bdd0 and dd3f9e0 its ngspice run (about
        7 GB) was stopped by the machine's memory limit. adc_power now runs the core with the
        controller's RTL and then the gate netlist alone, replaying the core's decisions, and adc_sine
-       runs two parts at a time. In the clean-clone run on commit 6962d72 it gave 0.4186 mW at tt. Met.
+       runs two parts at a time. In the clean-clone run on commit 6962d72, with the extracted pair, it
+       gave 0.4186 mW at tt. Met.
    * - 18
      - With CAL_EN low every conversion read about 10 LSB high.
      - medium
@@ -190,7 +191,7 @@ test or run that covers it, with its status in this project. A status names the 
      - The comparator thresholds depend on the simulator's time-step control. With trtol 7 instead of the
        1 that ngspice sets for decks with XSPICE devices, comparator B's threshold at a given trim code
        moved by about 3 mV, and the ss_cold seed 2 calibration deck gave 1.93 mV instead of 1.03 mV
-       (reruns by hand of the clean-clone run's decks on commit dd3f9e0).
+       (reruns by hand of the clean-clone run's decks on commit dd3f9e0, extracted pair).
      - medium
      - The converter benches keep trtol 1, so no bench was sped up this way. cmp_release was rerun at
        trtol 1 and with a relative tolerance of 1e-4, and the plates' move that sets its figure stayed at

@@ -134,17 +134,18 @@ Calibration bench time
    larger injection in the same run. A run still takes 19 to 21 CPU-minutes, and the 24 runs took 446 of
    the 789 CPU-minutes that the benches printed in the clean-clone run of this session.
 
-   A deck with an XSPICE device (the controller's d_cosim) runs with ngspice's truncation-error factor
-   trtol lowered from 7 to 1. The tt seed 1 and 5 and ss_cold seed 2 decks of the clean-clone run on
-   commit dd3f9e0 were rerun by hand with ``set xtrtol=7``, which restores the default. Each took about
-   500 s against 1500 s, but comparator B's threshold at a given trim code moved by about 3 mV (in the tt
-   seed 1 run B's calibration kept code 17 instead of 21 for the same threshold), and the ss_cold seed 2
-   run gave a calibrated offset of 1.93 mV against 1.03 mV. The converter benches keep ngspice's setting.
-   The benches without an XSPICE device run at trtol 7. cmp_release, whose row is at 0.1 mV, was checked
-   at trtol 1 (Threshold after a release at another code, section Check of the figure against the
-   time-step control). The other comparator benches without XSPICE (cmp_decide, cmp_noise, trim_step and
-   race_threshold) were rerun at tt with trtol 1 on the tree of commit 47098a9 and printed the same
-   figures, because their maximum steps of 2 to 5 ps (0.5 ns for race_threshold) set the time step.
+   A deck with an XSPICE device (the controller's d_cosim) runs with ngspice's truncation-error factor trtol
+   lowered from 7 to 1. The tt seed 1 and 5 and ss_cold seed 2 decks of the clean-clone run on commit dd3f9e0
+   (extracted pair, other cells from their schematics) were rerun by hand with ``set xtrtol=7``, which
+   restores the default. Each took about 500 s against 1500 s, but comparator B's threshold at a given trim
+   code moved by about 3 mV (in the tt seed 1 run B's calibration kept code 17 instead of 21 for the same
+   threshold), and the ss_cold seed 2 run gave a calibrated offset of 1.93 mV against 1.03 mV. The converter
+   benches keep ngspice's setting. The benches without an XSPICE device run at trtol 7. cmp_release, whose row
+   is at 0.1 mV, was checked at trtol 1 (Threshold after a release at another code, section Check of the
+   figure against the time-step control). The other comparator benches without XSPICE (cmp_decide, cmp_noise,
+   trim_step and race_threshold) were rerun at tt with trtol 1 on the tree of commit 47098a9, on the extracted
+   pair, and printed the same figures, because their maximum steps of 2 to 5 ps (0.5 ns for race_threshold)
+   set the time step.
 
 Latch hold bench at two crossings
    The first crossings run stopped strongarm_hold at ss, 1.98 V, -20 C and at ff with the passives high,
@@ -211,23 +212,22 @@ Power run stopped by the memory limit
    benches does not bound the memory while one bench starts four simulations.
 
    Fix: adc_power runs two simulations, one after the other. The converter core with the controller's RTL
-   gives the analog supply and the reference and records the core's decisions. The controller's gate
-   netlist then runs alone, with the same clock and reset, and replays those decisions through buffers
-   like the core's output buffers. Their supply is counted as decision drive, which counts their own
-   switching a second time. The netlist's outputs are loaded by the core's own input buffers on a supply
-   that is not counted, and it gives the controller supply. The replay must give the same code, with its
-   dvalid pulses within 1 ns of the core run's. Measured with ps during ``signoff sim
-   signoff/sar_adc.toml adc_power --corner tt`` on the tree of commit 4be5c8a with these changes, the core
-   run held about 2.0 GB and the gate netlist's run 5.4 GB, against 7.07 GB for the two together. That
-   run gave 0.4186 mW (analog 0.2312, reference 0.0761, controller 0.1107, decision drive 0.0007 mW) at
-   code 700 in 19.3 CPU-minutes.
-   adc_sine now runs two of its parts at a time. Each converter-level run holds 1.9 to 2.5 GB, so seven
-   sign-off runs with adc_sine's second part and the gate netlist's run among them could still reach
-   23 GB. Both benches therefore wait, checking every 10 s up to 90 times, until the machine has the memory
-   free (7.5 GB for the gate netlist, 3 GB for a sine part) before they start it. Each prints the seconds
-   it waited. In the clean-clone run of ``.ci/run`` on commit 6962d72 neither had to wait, the machine's
-   used memory peaked at 19.1 GB (``free``, sampled every 30 s by a loop started beside the run), and the
-   power row was met with 0.4186 mW at tt.
+   gives the analog supply and the reference and records the core's decisions. The controller's gate netlist
+   then runs alone, with the same clock and reset, and replays those decisions through buffers like the core's
+   output buffers. Their supply is counted as decision drive, which counts their own switching a second time.
+   The netlist's outputs are loaded by the core's own input buffers on a supply that is not counted, and it
+   gives the controller supply. The replay must give the same code, with its dvalid pulses within 1 ns of the
+   core run's. Measured with ps during ``signoff sim signoff/sar_adc.toml adc_power --corner tt`` on the tree
+   of commit 4be5c8a with these changes, the core run held about 2.0 GB and the gate netlist's run 5.4 GB,
+   against 7.07 GB for the two together. That run, with the extracted pair and the other cells from their
+   schematics, gave 0.4186 mW (analog 0.2312, reference 0.0761, controller 0.1107, decision drive 0.0007 mW)
+   at code 700 in 19.3 CPU-minutes. adc_sine now runs two of its parts at a time. Each converter-level run
+   holds 1.9 to 2.5 GB, so seven sign-off runs with adc_sine's second part and the gate netlist's run among
+   them could still reach 23 GB. Both benches therefore wait, checking every 10 s up to 90 times, until the
+   machine has the memory free (7.5 GB for the gate netlist, 3 GB for a sine part) before they start it. Each
+   prints the seconds it waited. In the clean-clone run of ``.ci/run`` on commit 6962d72 neither had to wait,
+   the machine's used memory peaked at 19.1 GB (``free``, sampled every 30 s by a loop started beside the
+   run), and the power row was met with 0.4186 mW at tt.
 
 Layout
 ------

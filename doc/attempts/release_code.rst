@@ -25,11 +25,11 @@ capacitance and so narrows the spacing, or a cascode on the input pair.
 Check of the figure against the time-step control
 -------------------------------------------------
 
-This is not an attempt at a fix. It checks that the figure is not an artefact of the simulator. ngspice
-runs cmp_release with its default truncation-error factor (trtol 7), because the deck has no XSPICE
-device. The tt deck of the clean-clone run on commit dd3f9e0 was rerun by hand, once with trtol 1 and once
-with trtol 1 and a relative tolerance of 1e-4. The row's figure, the difference of the two kept
+This is not an attempt at a fix. It checks that the figure is not an artefact of the simulator. ngspice runs
+cmp_release with its default truncation-error factor (trtol 7), because the deck has no XSPICE device. The tt
+deck of the clean-clone run on commit dd3f9e0, on the extracted pair, was rerun by hand, once with trtol 1 and
+once with trtol 1 and a relative tolerance of 1e-4. The row's figure, the difference of the two kept
 thresholds, was 0.174, 0.208 and 0.178 mV in the three runs. The move of the floating plates when the code
-went from 0 to 16 after the release was 0.1740, 0.1729 and 0.1731 mV. The kept thresholds themselves moved
-by up to 0.12 mV between the runs. So the figure is the plates' move, which the simulator's settings do not
+went from 0 to 16 after the release was 0.1740, 0.1729 and 0.1731 mV. The kept thresholds themselves moved by
+up to 0.12 mV between the runs. So the figure is the plates' move, which the simulator's settings do not
 change, plus up to 0.035 mV that they do, and the row stays pending.
