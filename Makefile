@@ -5,11 +5,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlists test pytest signoff levels power crossings clean
-all: netlists spice/cdac_array.spice
+all: netlists spice/cdac_array.spice spice/bottom_switches.spice
 
 netlists: $(NETLISTS)
 
 spice/cdac_array.spice: scripts/gen_cdac.py
+	python3 $< > $@
+
+spice/bottom_switches.spice: scripts/gen_switches.py scripts/gen_cdac.py
 	python3 $< > $@
 
 pytest:

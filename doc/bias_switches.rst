@@ -1,11 +1,11 @@
 Bias generator and switches
 ===========================
 
-Three leaf cells are described here. ``bias`` makes the comparator tail currents, the trim reference
+Four leaf cells are described here. ``bias`` makes the comparator tail currents, the trim reference
 current and the top-plate common level VCM. ``tgate`` is the top-plate switch to VCM. ``dac_switch``
 drives one bottom-plate net of the capacitor array, from the input while sampling and from VREF or
-VSS during conversion. All three are xschem schematics in ``cells/`` and are simulated as schematics
-with junction areas on every MOSFET.
+VSS during conversion, and ``smp_driver`` drives the sampling phase of one side's switches. All four
+are xschem schematics in ``cells/`` and are simulated as schematics with junction areas on every MOSFET.
 
 Bias generator
 --------------
@@ -120,48 +120,132 @@ and the PMOS carries most of the current. The switch is closed with ``en`` at VD
 Bottom-plate switch
 -------------------
 
+``dac_switch`` connects one bottom-plate net of the capacitor array to the input while the array tracks,
+and to VREF or VSS during conversion. Its device widths follow the subcircuit parameter ``units``, the
+net's count of unit capacitors (default 228). The sampling phase is common to all 22 nets of a side, so
+one ``smp_driver`` a side drives the input-switch gates of every net and a reference enable. The 22
+switches of a side, their lines and the line wiring estimate are in ``spice/bottom_switches.spice``,
+which ``scripts/gen_switches.py`` writes, and ``adc_core`` places one ``smp_driver`` and one
+``bottom_switches`` a side behind the controller's ``smp`` buffer.
+
 Ports
 ~~~~~
 
-======== ===== ======================================================================================
-Port     Dir   Function
-======== ===== ======================================================================================
-``bot``  inout bottom-plate net
-``in``   in    analog input of this side
-``smp``  in    1: ``bot`` tracks ``in``; 0: ``bot`` is driven from VREF or VSS by ``bit``
-``bit``  in    1: VREF, 0: VSS, while ``smp`` is 0
-``VREF`` inout reference
-``VDD``  inout supply of the switch drivers
-``VSS``  inout ground and low reference
-======== ===== ======================================================================================
+``dac_switch``:
+
+========== ===== ===================================================================================
+Port       Dir   Function
+========== ===== ===================================================================================
+``bot``    inout bottom-plate net
+``in``     in    analog input of this side
+``tn``     in    input NMOS gate, high while tracking
+``tp``     in    input PMOS gate, low while tracking
+``refen``  in    1: the reference switches follow ``bit``; 0: both are open
+``refenb`` in    complement of ``refen``
+``bit``    in    1: VREF, 0: VSS, while ``refen`` is 1
+``VREF``   inout reference
+``VDD``    inout supply of the gate logic
+``VSS``    inout ground and low reference
+========== ===== ===================================================================================
+
+``smp_driver``:
+
+========== ===== ===================================================================================
+Port       Dir   Function
+========== ===== ===================================================================================
+``smp``    in    1: track, 0: convert, from the controller through a ``buf_4``
+``tn``     out   input NMOS gates of the side's 22 nets
+``tp``     out   input PMOS gates of the side's 22 nets
+``refen``  out   reference enable of the side's 22 nets
+``refenb`` out   its complement
+``VDD``    inout supply
+``VSS``    inout ground
+========== ===== ===================================================================================
 
 Switches
 ~~~~~~~~
 
-The input switch is an LVT transmission gate of 70 um NMOS and 180 um PMOS. Bottom-plate sampling
-leaves its charge injection out of the sample, so its width is set by the tracking time constant alone,
-and mostly by how that constant varies with the input. The NMOS weakens above 0.6 V and the PMOS
-conducts only above about 0.9 V, so the resistance peaks at 0.85 V. The VREF switch is a 16 um
-pfet_01v8 and the VSS switch a 2 um nfet_01v8, both at L = 0.15 um.
+The input switch is an LVT transmission gate, 70 um NMOS (L = 0.15 um) and 180 um PMOS (L = 0.35 um) on
+the 228-unit net. Bottom-plate sampling leaves its charge injection out of the sample, so its width is
+set by the tracking time constant alone, and mostly by how that constant varies with the input. The NMOS
+weakens above 0.6 V and the PMOS conducts only above about 0.9 V, so the resistance peaks near 0.85 V.
+The VREF switch is a 16 um pfet_01v8 and the VSS switch a 2 um nfet_01v8, both at L = 0.15 um.
 
-Every net uses the sizes of the largest, 228-unit net. Smaller nets settle faster. An open switch
-loads its input with 0.12 pF at tt (0.13 pF at ss_cold), so the input of each side carries about
-2.7 pF from 22 switches, which the input source must drive besides the array.
+Smaller nets scale these widths down, so that every net tracks and settles with about the same time
+constants. The reference switches scale with ``units``/228 and stop at the kit's 0.42 um. The input
+switches scale with (``units`` + 0.5)/228.5, because the switch junctions and wiring of the smallest
+nets add about half a unit of capacitance: scaled with ``units`` alone, the 1-unit net's PMOS of
+0.79 um gave a spread of 0.308 ns at ss_cold. Fingers are at most 5 um (input NMOS), 15 um (input
+PMOS) and 8 um (VREF), the finger widths of the 228-unit net, and every finger lies inside the kit's
+model bins. The widths are expressions of ``units`` in the schematic. The parameter is declared on the
+``.subckt`` line through the format of ``cells/dac_switch.sym``, because sign-off keeps no ``.param``
+line of a schematic.
 
-Drivers
-~~~~~~~
+======= ================= ================= ============= ========
+Units   Input NMOS (um)   Input PMOS (um)   VREF (um)     VSS (um)
+======= ================= ================= ============= ========
+228     14 x 5            12 x 15           2 x 8         2
+136     9 x 4.65          8 x 13.44         2 x 4.77      1.19
+68      5 x 4.20          4 x 13.49         4.77          0.60
+34      3 x 3.52          2 x 13.59         2.39          0.42
+18      2 x 2.83          14.57             1.26          0.42
+13      4.14              10.63             0.91          0.42
+7       2.30              5.91              0.49          0.42
+4       1.38              3.54              0.42          0.42
+2       0.77              1.97              0.42          0.42
+1       0.46              1.18              0.42          0.42
+======= ================= ================= ============= ========
 
-The switch gates come from local VDD logic with feedback from each gate node, so that no switch closes
-before the one it replaces has opened:
+A side carries 317 um of input NMOS and 815 um of input PMOS gate, against 1540 um and 3960 um when every
+net had the 228-unit switch. With all switches open the input of a side is loaded with about 0.53 pF at
+tt (``cin_open_pf``), against 2.7 pF before.
 
-- ``pg`` (VREF switch, active low) is NAND(``bit``, ``sb``, ``ngb``).
-- ``ng`` (VSS switch) is NOR(``bit``, ``sbb``, ``pgb``).
-- ``tn`` and ``tp`` (input switch) follow NAND(``smp``, ``pg``, ``ngb``) through two inverters, the
-  second sized 4/8 um for the 0.55 pF PMOS gate.
-- ``sb`` is NOR(``smp``, ``tpx``), where ``tpx`` senses ``tp``, so the reference switches wait until
-  the input PMOS, the last device to open, is off.
+Gate logic
+~~~~~~~~~~
 
-Every input combination gives one state, so the cell needs no reset.
+Each net decodes its reference switches from ``bit`` and the enable, with 12 transistors:
+
+- ``pg`` (VREF switch, active low) is NAND(``bit``, ``refen``). Its devices scale with the VREF switch,
+  1.26 um in series and 0.84 um in parallel on the 228-unit net, and 0.42 um from 68 units down.
+- ``pgb`` is NOT(``pg``), a minimum inverter.
+- ``ng`` (VSS switch) is NOR3(``bit``, ``refenb``, ``pgb``), a 0.84 um PMOS stack, 1.68 um NMOS on ``bit``
+  and 0.42 um on the other two inputs.
+
+When ``bit`` falls, the VSS switch waits for ``pgb``, so for the VREF switch to open. The 16 um VREF
+gate is eight times the load of the 2 um VSS gate, and without this interlock the two would conduct
+together for about 0.1 ns. When ``bit`` rises there is no interlock: ``ng`` falls through the single
+1.68 um NMOS while ``pg`` falls through two devices in series with ``bit`` at the bottom, so the VSS
+switch opens first on every net. With a 0.42 um NMOS on ``bit`` the two overlapped by 12 ps at tt.
+
+Sampling driver
+~~~~~~~~~~~~~~~
+
+``smp_driver`` sequences both edges of the sampling phase for the whole side. When tracking starts,
+``refen`` falls and ``refenb`` rises at once, and the input switches close only when the driver sees
+``refen`` low and ``refenb`` high (``track_b`` is NAND3(``smp``, NOT ``refen``, ``refenb``)). When
+tracking ends, ``tn`` falls and ``tp`` rises, and the reference enable returns only when the driver sees
+``tn`` low and ``tp`` high (``conv_b`` is NAND3(NOT ``smp``, ``tn_low``, ``tp``)). ``tn`` is sensed by an
+inverter with a 0.42 um PMOS and a 1.68 um NMOS, whose threshold lies near that of the input NMOS. The
+driver senses its own outputs, so the delay along the lines is covered by the sense gate, the NAND3 and
+the output stages, and the bench shows it.
+
+========== ===================== ====================================================================
+Output     Stages from the NAND3 Load a side (estimate)
+========== ===================== ====================================================================
+``tn``     three, last 16/12 um  317 um LVT NMOS gate and the line, about 0.9 pF
+``tp``     two, last 40/16 um    815 um LVT PMOS gate at L = 0.35 um and the line, about 3 pF
+``refen``  three, last 12/6 um   22 NAND inputs and the line, about 0.35 pF
+``refenb`` two, last 12/6 um     22 NOR3 inputs and the line, about 0.35 pF
+========== ===================== ====================================================================
+
+The wide PMOS on ``tp`` opens the input switches quickly at the end of tracking, which is the edge that
+delays the first reference step. Bottom-plate sampling is unchanged: the top-plate switches open first
+(the controller's rising edge 13) and the input switches at the falling edge 13, so the driver's edge
+rate, its skew and the input switches' charge injection stay out of the sample.
+
+Until the array is drawn, each of the four lines carries a wiring estimate of 0.3 pF and 30 Ohm from
+the driver to the farthest net, in one RC segment a net. The nets are placed in order of size from the
+driver, the smallest nearest, so that the largest VREF gate sees the whole line delay.
 
 Testbenches
 -----------
@@ -171,18 +255,40 @@ Bench      Kind                   What it does
 ========== ====================== ===========================================================================
 tgate_r    deck                   closed switch swept 0.9 V plus and minus 5 mV; open switch with the plate at
                                   0.35 and 1.45 V for leakage (``leak_na``, reported)
-sampler    command, Python        one ``dac_switch`` on 228 cap_mim_m3_1 units plus 10 % wire estimate, top plate
-                                  held at VCM; 10 mV steps through 50 Ohm at 25 levels from 0 to 1.2 V, then
-                                  VSS, VREF, VSS and VREF with ``smp`` low and a return to tracking
+sampler    command, Python        each switch of the 228-unit and the 1-unit net swept for its threshold; then
+                                  one side (``smp_driver``, ``bottom_switches`` and ``cdac_array``) with the
+                                  top plate held at VCM; 10 mV steps at 25 levels from 0 to 1.2 V, then three
+                                  reference steps with ``smp`` low and a return to tracking
 bias_start deck with Python post  VDD ramped from zero over ``ramp_us``; one copy with VREF ramped with it and one
                                   with VREF present from the start, both through 10 Ohm
 bias_loop  command, Python        Middlebrook voltage and current injection at the amplifier gate on ``sense``
 ========== ====================== ===========================================================================
 
-``sampler`` fits each small step between 50 % and 2 % of its size, and each reference step between
-10 % and 0.5 %, as a log-linear time constant (``sustrim.sampler.time_constant``). It also prints the
-least gap between the conducting intervals of the three switches, judged at VDD/2 on their gates
-(``dead_ps``).
+``sampler`` runs two decks a corner. The first finds each switch's own threshold, the gate voltage at
+which the switch starts to conduct. Each switch of the 228-unit and the 1-unit net sits on its own copy
+of the cell with VREF across it and its terminals where it conducts soonest (an NMOS with its source at
+VSS, a PMOS with its source at VREF), and its gate is swept from VSS to VDD in 5 mV steps. ``pg`` and
+``ng`` are forced over the cell's own logic by a voltage-controlled source. The threshold is the gate
+voltage at which the switch current, less its current with the gate fully off, reaches 0.1 % of its
+fully-on current (``sustrim.sampler.conduction_threshold``, printed as ``threshold_GATE_NET_v``).
+
+The second deck holds one whole side: its ``smp_driver``, the 22 switches on their lines with the wiring
+estimate, and the array. The input is driven through 11 Ohm and the top plate held at VCM through
+2.2 Ohm, which give the whole side the time constants that 50 and 10 Ohm gave the largest net alone in
+the earlier bench. Through 50 Ohm the source alone would add about 0.25 ns to every net. The 228-unit
+net ``bot0`` is the farthest from the driver and the 1-unit net ``bot21`` the nearest. ``bot0`` is
+released onto VSS and then steps to VREF, VSS and VREF, and ``bot21`` takes the opposite references, so
+every handover of both nets happens once. The other nets hold their bits (odd nets at 1).
+
+Each small step is fitted between 50 % and 2 % of its size, and each reference step between 10 % and
+0.5 %, as a log-linear time constant (``sustrim.sampler.time_constant``). The switches' conducting
+intervals are taken at their own thresholds on the gates at each net's tap. ``dead_NET_ps`` is the least
+gap between the input, VREF and VSS switches of one net, and ``dead_side_ps`` the least gap between any
+input switch and any reference switch of the two nets, which holds the delay along the lines
+(``sustrim.sampler.side_dead_time``). ``dead_ps`` is the least of the three. ``skew_ps`` is the largest
+time between the crossings of VDD/2 at the nearest and the farthest tap of the four lines (reported).
+``cin_open_pf`` is the charge that a 0.1 V step at 0.55 V draws while every switch is open, over 10 ns
+less the leakage at the end, divided by the step (``sustrim.sampler.step_charge``, reported).
 
 ``bias_start`` loads each tail output with a 2/1 um diode and 16 more gates of that size, each trim
 output with a 1/2 um diode and 40 more gates, and VCM with two closed top-plate switches onto 1024
@@ -208,12 +314,10 @@ Figure                          tt      ss_cold ss_hot  ff_hot  Limit
 =============================== ======= ======= ======= ======= ========
 r_top_kohm                      0.362   0.933   0.644   0.243   1.5 max
 leak_na (reported)              0.005   0.005   0.96    0.009
-tau_max_ns                      0.219   0.372   0.309   0.180   3 max
-tau_spread_ns                   0.103   0.233   0.160   0.082   0.3 max
-tau_vref_ns                     0.944   1.741   1.034   0.541
-tau_vss_ns                      0.706   0.914   1.274   0.596
-tau_ref_ns                      0.944   1.741   1.274   0.596   3 max
-dead_ps                         148     234     221     102     0 min
+tau_max_ns                      0.239   0.382   0.325   0.205   3 max
+tau_spread_ns                   0.124   0.244   0.177   0.108   0.3 max
+tau_ref_ns                      0.949   1.749   1.278   0.600   3 max
+dead_ps                         35.4    56.3    48.8    22.1    0 min
 settle_us, 0.1 us ramp          0.358   0.494   0.512   0.271   0.6 max
 settle_us, VREF fixed, 0.1 us   0.169   0.212   0.333   0.154
 settle_us, 20 us ramp           0       0       0       0       0.6 max
@@ -222,9 +326,36 @@ unity_mhz                       4.74    3.25    3.79    6.79
 dc_gain_db                      33.9    32.8    32.4    34.2
 =============================== ======= ======= ======= ======= ========
 
-The tracking time constant at ss_cold is 0.140 ns at 0 V, 0.372 ns at 0.85 V and 0.246 ns at 1.2 V.
 Three mismatch seeds moved ``settle_us`` at ss_hot to at most 0.522 us and ``phase_margin_deg`` at
-ff_hot by less than 0.4 degree. ``sampler`` takes about 20 CPU seconds a corner, the others less.
+ff_hot by less than 0.4 degree. ``sampler`` takes 60 to 80 CPU seconds a corner, the others less.
+
+The sampler rows hold the worse of the two nets. Each net's own figures follow, from the same runs.
+
+=============================== ======= ======= ======= ======= ========
+Figure                          tt      ss_cold ss_hot  ff_hot  Limit
+=============================== ======= ======= ======= ======= ========
+tau_max_u228_ns                 0.239   0.382   0.325   0.205   3 max
+tau_max_u1_ns                   0.236   0.382   0.322   0.203   3 max
+tau_spread_u228_ns              0.124   0.244   0.177   0.108   0.3 max
+tau_spread_u1_ns                0.120   0.244   0.174   0.107   0.3 max
+tau_vref_u228_ns                0.949   1.749   1.037   0.544   3 max
+tau_vss_u228_ns                 0.708   0.914   1.278   0.600   3 max
+tau_vref_u1_ns                  0.176   0.318   0.223   0.102   3 max
+tau_vss_u1_ns                   0.023   0.032   0.043   0.020   3 max
+dead_u228_ps                    43.1    61.2    50.3    28.2    0 min
+dead_u1_ps                      35.4    56.3    48.8    22.1    0 min
+dead_side_ps                    225.6   357.4   232.4   138.1   0 min
+skew_ps (reported)              21.1    17.8    33.9    37.4
+cin_open_pf (reported)          0.532   0.570   0.591   0.485
+threshold_pg_u228_v             0.646   0.481   0.792   0.955
+threshold_ng_u228_v             0.580   0.646   0.521   0.481
+threshold_tn_u228_v             0.489   0.569   0.450   0.382
+threshold_tp_u228_v             0.909   0.742   1.006   1.145
+=============================== ======= ======= ======= ======= ========
+
+At ss_cold the tracking time constant of the 228-unit net is 0.138 ns at 0 V, 0.382 ns at 0.85 V and
+0.263 ns at 1.2 V. The least gap of every corner is that of the 1-unit net when ``bit`` rises, where
+the VSS switch opens only by the speed of its NOR3 over the NAND.
 
 Corners outside the lock
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -241,6 +372,9 @@ ss, 1.62 V, -20 C, R and C low  0.933      0.172 ns    1.193 ns   0.260 us 84.1 
 ff, 1.98 V, 110 C, R and C high 0.243      0.080 ns    0.878 ns   0.522 us 83.3 deg
 =============================== ========== =========== ========== ======== ============
 
+The ``tau_spread`` and ``tau_ref`` columns come from the earlier ``dac_switch`` with the 228-unit sizes
+on every net, and were not run again for the sized switches.
+
 Note that at ff, 1.62 V and 110 C the open top-plate switch leaks 100 nA with the plate at 1.45 V,
 because the LVT PMOS gate is then only 0.17 V above the plate. This lasts only while the plate is near
 the top of its swing in the first comparisons, and it is not covered by a row.
@@ -252,4 +386,5 @@ Limitations
   active VCM buffer, or top-plate switches kept open until the bias has settled, would bring it down.
 - ``iref`` mismatch (2.7 % standard deviation from three seeds) is set by the 8/4 um LVT mirror. A
   larger mirror would need more headroom than the follower has at 1.62 V.
-- ``dac_switch`` has fixed sizes, so the input of each side is loaded with the switches of all 22 nets.
+- The lines of ``smp_driver`` carry an estimate of 0.3 pF and 30 Ohm each, and the nets are placed
+  smallest first. The drawn array will replace both, and the sampler must be run on it again.

@@ -42,6 +42,24 @@ VCM stuck low with the plates attached
 iref mismatch
    A 4/2 um mirror gave 6 % sigma on iref. An 8/4 um mirror gives 2.7 %.
 
+Switch widths lost in the sign-off netlist
+   The first ``dac_switch`` sized to its net held its widths in ``.param`` lines of the schematic.
+   Sign-off keeps no ``.param`` line of a schematic cell, so the sampler's decks stopped on undefined
+   parameters. Every width is now an expression of ``units`` alone, and ``units=228`` reaches the
+   ``.subckt`` line through the format of the cell's symbol.
+
+VREF and VSS switches together on a rising bit
+   With ``ng`` from a NOR3 with a 0.42 um NMOS on ``bit``, a rising ``bit`` closed the VREF switch 12 ps
+   (228 units) and 7 ps (1 unit) before the VSS switch opened, judged at each switch's own threshold
+   (sampler, tt). The NMOS on ``bit`` is now 1.68 um and the NOR3's PMOS stack 0.84 um, so the VSS switch
+   opens first at every corner.
+
+Tracking spread of the 1-unit net at ss_cold
+   Scaled by its unit count alone, the 1-unit net's input PMOS was 0.79 um. The junctions and wiring of
+   the net then weighed more than on the large nets, and its time constant at 0.85 V was 0.447 ns, a
+   spread of 0.308 ns (sampler, ss_cold). The input switches now scale with ``units`` + 0.5, which gives
+   a 1.18 um PMOS and the spread of the 228-unit net.
+
 Comparator chain
 ----------------
 

@@ -1,4 +1,6 @@
 
+.include bottom_switches.spice
+
 .subckt adc_core VDD VSS VREF AINP AINN latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
 + code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0 smp top
 + bitp0 bitp1 bitp2 bitp3 bitp4 bitp5 bitp6 bitp7 bitp8 bitp9 bitp10
@@ -16,7 +18,7 @@ xdacp topp botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10
 xdacn topn botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10
 + botn11 botn12 botn13 botn14 botn15 botn16 botn17 botn18 botn19 botn20 botn21 VSS cdac_array
 
-* sampling drive, one buffer a side
+* sampling drive, one buffer a side into its smp_driver
 xbsmpp smp VSS VSS VDD VDD smpp sky130_fd_sc_hd__buf_4
 xbsmpn smp VSS VSS VDD VDD smpn sky130_fd_sc_hd__buf_4
 
@@ -68,53 +70,17 @@ xbn19 bitn19 VSS VSS VDD VDD dn19 sky130_fd_sc_hd__buf_2
 xbn20 bitn20 VSS VSS VDD VDD dn20 sky130_fd_sc_hd__buf_2
 xbn21 bitn21 VSS VSS VDD VDD dn21 sky130_fd_sc_hd__buf_2
 
-* bottom-plate switches, p side
-xswp0 botp0 AINP smpp dp0 VREF VDD VSS dac_switch
-xswp1 botp1 AINP smpp dp1 VREF VDD VSS dac_switch
-xswp2 botp2 AINP smpp dp2 VREF VDD VSS dac_switch
-xswp3 botp3 AINP smpp dp3 VREF VDD VSS dac_switch
-xswp4 botp4 AINP smpp dp4 VREF VDD VSS dac_switch
-xswp5 botp5 AINP smpp dp5 VREF VDD VSS dac_switch
-xswp6 botp6 AINP smpp dp6 VREF VDD VSS dac_switch
-xswp7 botp7 AINP smpp dp7 VREF VDD VSS dac_switch
-xswp8 botp8 AINP smpp dp8 VREF VDD VSS dac_switch
-xswp9 botp9 AINP smpp dp9 VREF VDD VSS dac_switch
-xswp10 botp10 AINP smpp dp10 VREF VDD VSS dac_switch
-xswp11 botp11 AINP smpp dp11 VREF VDD VSS dac_switch
-xswp12 botp12 AINP smpp dp12 VREF VDD VSS dac_switch
-xswp13 botp13 AINP smpp dp13 VREF VDD VSS dac_switch
-xswp14 botp14 AINP smpp dp14 VREF VDD VSS dac_switch
-xswp15 botp15 AINP smpp dp15 VREF VDD VSS dac_switch
-xswp16 botp16 AINP smpp dp16 VREF VDD VSS dac_switch
-xswp17 botp17 AINP smpp dp17 VREF VDD VSS dac_switch
-xswp18 botp18 AINP smpp dp18 VREF VDD VSS dac_switch
-xswp19 botp19 AINP smpp dp19 VREF VDD VSS dac_switch
-xswp20 botp20 AINP smpp dp20 VREF VDD VSS dac_switch
-xswp21 botp21 AINP smpp dp21 VREF VDD VSS dac_switch
+* bottom-plate switches, p side, and their sampling driver
+xdrvp smpp tnp tpp refenp refenbp VDD VSS smp_driver
+xswp AINP botp0 botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8 botp9 botp10 botp11 botp12 botp13 botp14
++ botp15 botp16 botp17 botp18 botp19 botp20 botp21 dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dp10 dp11 dp12 dp13
++ dp14 dp15 dp16 dp17 dp18 dp19 dp20 dp21 tnp tpp refenp refenbp VREF VDD VSS bottom_switches
 
-* bottom-plate switches, n side
-xswn0 botn0 AINN smpn dn0 VREF VDD VSS dac_switch
-xswn1 botn1 AINN smpn dn1 VREF VDD VSS dac_switch
-xswn2 botn2 AINN smpn dn2 VREF VDD VSS dac_switch
-xswn3 botn3 AINN smpn dn3 VREF VDD VSS dac_switch
-xswn4 botn4 AINN smpn dn4 VREF VDD VSS dac_switch
-xswn5 botn5 AINN smpn dn5 VREF VDD VSS dac_switch
-xswn6 botn6 AINN smpn dn6 VREF VDD VSS dac_switch
-xswn7 botn7 AINN smpn dn7 VREF VDD VSS dac_switch
-xswn8 botn8 AINN smpn dn8 VREF VDD VSS dac_switch
-xswn9 botn9 AINN smpn dn9 VREF VDD VSS dac_switch
-xswn10 botn10 AINN smpn dn10 VREF VDD VSS dac_switch
-xswn11 botn11 AINN smpn dn11 VREF VDD VSS dac_switch
-xswn12 botn12 AINN smpn dn12 VREF VDD VSS dac_switch
-xswn13 botn13 AINN smpn dn13 VREF VDD VSS dac_switch
-xswn14 botn14 AINN smpn dn14 VREF VDD VSS dac_switch
-xswn15 botn15 AINN smpn dn15 VREF VDD VSS dac_switch
-xswn16 botn16 AINN smpn dn16 VREF VDD VSS dac_switch
-xswn17 botn17 AINN smpn dn17 VREF VDD VSS dac_switch
-xswn18 botn18 AINN smpn dn18 VREF VDD VSS dac_switch
-xswn19 botn19 AINN smpn dn19 VREF VDD VSS dac_switch
-xswn20 botn20 AINN smpn dn20 VREF VDD VSS dac_switch
-xswn21 botn21 AINN smpn dn21 VREF VDD VSS dac_switch
+* bottom-plate switches, n side, and their sampling driver
+xdrvn smpn tnn tpn refenn refenbn VDD VSS smp_driver
+xswn AINN botn0 botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 botn9 botn10 botn11 botn12 botn13 botn14
++ botn15 botn16 botn17 botn18 botn19 botn20 botn21 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9 dn10 dn11 dn12 dn13
++ dn14 dn15 dn16 dn17 dn18 dn19 dn20 dn21 tnn tpn refenn refenbn VREF VDD VSS bottom_switches
 
 * top-plate switches to vcm
 xbtop top VSS VSS VDD VDD top_on sky130_fd_sc_hd__buf_2

@@ -8,12 +8,12 @@ from pathlib import Path
 class Waves:
     """Columns of one wrdata file written with wr_singlescale and wr_vecnames set."""
 
-    def __init__(self, columns):
+    def __init__(self, columns, scale="time"):
         self.columns = columns
-        self.time = columns["time"]
+        self.time = columns[scale]
 
     @classmethod
-    def read(cls, path):
+    def read(cls, path, scale="time"):
         path = Path(path)
         if not path.is_file():
             raise ValueError(f"{path} is missing: the simulation wrote no waveforms")
@@ -21,8 +21,8 @@ class Waves:
         if not lines:
             raise ValueError(f"{path} is empty")
         names = lines[0]
-        if names[0] != "time":
-            raise ValueError(f"{path} has no header naming time first (set wr_vecnames and wr_singlescale)")
+        if names[0].lower() != scale:
+            raise ValueError(f"{path} has no header naming {scale} first (set wr_vecnames and wr_singlescale)")
         rows = []
         for number, words in enumerate(lines[1:], start=2):
             if len(words) != len(names):
@@ -34,10 +34,10 @@ class Waves:
         if len(rows) < 2:
             raise ValueError(f"{path} holds fewer than two points")
         columns = {name.lower(): [row[index] for row in rows] for index, name in enumerate(names)}
-        times = columns["time"]
+        times = columns[scale]
         if any(later < earlier for earlier, later in zip(times, times[1:])):
-            raise ValueError(f"{path}: time runs backwards")
-        return cls(columns)
+            raise ValueError(f"{path}: {scale} runs backwards")
+        return cls(columns, scale)
 
     def __getitem__(self, name):
         try:

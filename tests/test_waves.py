@@ -47,3 +47,11 @@ def test_missing_and_garbled(tmp_path):
         waves["b"]
     with pytest.raises(ValueError, match="outside the run"):
         waves.at("a", 2)
+
+
+def test_other_scale(tmp_path):
+    waves = Waves.read(write(tmp_path, "v-sweep i(v1)\n0 1e-9\n0.5 2e-6\n"), scale="v-sweep")
+    assert waves.time == [0.0, 0.5]
+    assert waves["i(v1)"] == [1e-9, 2e-6]
+    with pytest.raises(ValueError, match="naming v-sweep"):
+        Waves.read(write(tmp_path, "time a\n0 1\n1 2\n"), scale="v-sweep")
