@@ -357,6 +357,14 @@ At ss_cold the tracking time constant of the 228-unit net is 0.138 ns at 0 V, 0.
 0.263 ns at 1.2 V. The least gap of every corner is that of the 1-unit net when ``bit`` rises, where
 the VSS switch opens only by the speed of its NOR3 over the NAND.
 
+The sized switches were also run through the whole converter once, with ``signoff sim
+signoff/sar_adc.toml adc_levels --corner tt -j 1`` on the extracted pair and the other cells from their
+schematics. All five codes (51, 281, 512, 742 and 972) came out exact, with ``error_lsb`` 0, no wrong
+race winner, races won 4 by A and 2 by B, and no late clock edge on B. The run took 795 CPU seconds, and
+ngspice held at most 1.30 GB (its peak resident size, read while it ran). The switches and drivers now
+hold 780 transistors, against 1672 before. ``adc_levels`` was not run at the other corners, and
+``cmp_cal``, ``adc_sine``, ``adc_power`` and the crossings were not run for the sized switches.
+
 Corners outside the lock
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
