@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from sustrim import codes, conversion  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
-from deck_cpu import print_cpu  # noqa: E402
+from deck_cpu import print_cpu, print_profile  # noqa: E402
 
 BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
 
@@ -47,3 +47,4 @@ def main():
 if __name__ == "__main__":
     main()
     print_cpu()
+    print_profile()

@@ -271,6 +271,8 @@ def main():
     print(f"code = {code:.0f}")
     print(f"memory_wait_s = {pauses * PAUSE_S:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    # largest resident size of any one ngspice run, which linux gives in kilobytes
+    print(f"memory_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024:.0f}")
     return 0
 
 

@@ -132,6 +132,8 @@ def main():
     print(f"error_lsb = {max(abs(residual) for residual in residuals):.3f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+    # largest resident size of any one ngspice run, which linux gives in kilobytes
+    print(f"memory_mb = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024:.0f}")
     print(f"memory_wait_s = {waited:.0f}")
     return 0
 

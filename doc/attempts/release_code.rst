@@ -33,3 +33,52 @@ thresholds, was 0.174, 0.208 and 0.178 mV in the three runs. The move of the flo
 went from 0 to 16 after the release was 0.1740, 0.1729 and 0.1731 mV. The kept thresholds themselves moved by
 up to 0.12 mV between the runs. So the figure is the plates' move, which the simulator's settings do not
 change, plus up to 0.035 mV that they do, and the row stays pending.
+
+Attempt 2: overlap neutralised by off devices
+---------------------------------------------
+
+The plates follow the preamplifier drains through the drain-gate overlap of the input pair. Each preamplifier
+got two more LVT devices, each half the width of an input device (25/0.5 um, five fingers), with the gate on
+one input and source and drain both on the output that the other input's device drives. Their gate sits
+about 0.5 V below source and drain, so they stay off and add only their two overlaps, which cancel the pair's
+drain-gate overlap for a differential move of the drains.
+
+A short deck of the schematic pair alone (bias cell, the pair, 5.05 pF on each plate, the plates released
+through the top-plate switches, A moderate with its shift, code 0 to 16 with the latch clocks low), run by
+hand with ngspice, gave a plate move of 0.169 mV without the devices and 0.0009 mV with them at tt, and 0.0007
+to 0.0010 mV at ss_cold, ss_hot and ff_hot (0.171 to 0.176 mV without them).
+
+``signoff sim signoff/sar_adc.toml cmp_release --corner CORNER --schematic`` on a scratch copy with the changed
+preamplifier gave:
+
+============== ======= ======= ======= =======
+Figure (mV)    tt      ss_cold ss_hot  ff_hot
+============== ======= ======= ======= =======
+code_move_zero 0.0008  0.0006  -0.0009 0.0008
+release diff.  0.0051  2.7641  0.013   0.0003
+============== ======= ======= ======= =======
+
+The plates no longer move, but at ss_cold the threshold kept after the second release was 2.76 mV from the
+one kept after the first. A rerun by hand of that deck with the code held at 16 through both releases gave
+the same two thresholds to four digits, so the difference does not come from the code move. It comes from
+the order of the releases, 0.6 us apart, and appears only with the neutralisation. On the unchanged schematic
+the same bench gave 0.1695 mV at ss_cold, of which the plate move is 0.117 mV. The cause was not found, so
+the change was not kept.
+
+Attempt 3: overlap neutralised by MIM capacitors
+------------------------------------------------
+
+The devices of attempt 2 were replaced by two cap_mim_m3_1 of 2.3 x 2.3 um, from each input to the opposite
+output, to rule out the off devices' junctions and depletion charge. The hand-run deck gave a plate move of
+0.006 mV at tt, -0.035 mV at ss_cold and ss_hot and 0.041 mV at ff_hot, since the capacitors follow the
+capacitance corner and the overlap follows the transistor corner. cmp_release on the schematic gave 0.0071 mV
+at tt and 2.226 mV at ss_cold, again with the plate move gone (-0.024 mV) and the two releases 2.2 mV apart.
+ss_hot and ff_hot were not run. The change was not kept.
+
+Status
+------
+
+Three attempts are recorded. The row stays pending at its best figure, 0.232 mV at ff_hot on the extracted
+pair in the clean-clone run on commit 6962d72. Both neutralisations remove the plate move that the row was
+written against, so the next step is to find why the neutralised comparator's threshold depends on the order
+of the releases at ss_cold before either is drawn.
