@@ -178,7 +178,7 @@ def load_lines():
                      for index, (net, cell) in enumerate(LOADS))
 
 
-def pwl(waves, net, half):
+def pwl(waves, net, half, must_rise=True):
     """One recorded decision as a PWL source: its points where it moves, both ends kept."""
     times, values = waves.time, waves[f"v({net})"]
     points = [(times[0], values[0])]
@@ -186,7 +186,7 @@ def pwl(waves, net, half):
         if abs(values[index] - points[-1][1]) > 1e-3 or abs(values[index + 1] - values[index]) > 1e-3:
             points.append((times[index], values[index]))
     points.append((times[-1], values[-1]))
-    if not any(value > half for _, value in points):
+    if must_rise and not any(value > half for _, value in points):
         raise ValueError(f"{net} never rises in the core run")
     body = "\n+ ".join(" ".join(f"{time:.6e} {value:.5f}" for time, value in points[start:start + 8])
                         for start in range(0, len(points), 8))
@@ -195,8 +195,9 @@ def pwl(waves, net, half):
 
 def replay_lines(waves, half):
     lines = []
+    # winb stays low in a conversion whose five races A wins, and the replay's code check still holds it
     for net in DECISIONS:
-        lines.append(pwl(waves, net, half))
+        lines.append(pwl(waves, net, half, must_rise=net != "winb"))
         lines.append(f"xreplay_{net} {net}_core 0 0 vdd_drive vdd_drive {net} sky130_fd_sc_hd__buf_1")
     return "\n".join(lines)
 
