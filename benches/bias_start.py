@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sustrim.loop import settle_time, supply_ready  # noqa: E402
+from sustrim.loop import release_time, settle_time, supply_ready  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 from deck_cpu import print_cpu  # noqa: E402
@@ -36,6 +36,14 @@ def main():
                          "the bias did not start")
             worst[(copy, output)] = settle_time(waves.time, trace, ready)
 
+    # a start-up assist that never lets go keeps vcm right but holds 0.25 ma on vref
+    released = {}
+    for copy in ("ramp", "fixed"):
+        try:
+            released[copy] = release_time(waves.time, waves[f"v(x{copy}.assist_n)"], waves["v(vdd)"])
+        except ValueError as error:
+            sys.exit(f"bias_start: assist of the {copy} copy: {error}")
+
     ramped = max(value for (copy, _), value in worst.items() if copy == "ramp")
     fixed = max(value for (copy, _), value in worst.items() if copy == "fixed")
     for (copy, output), value in sorted(worst.items()):
@@ -51,6 +59,10 @@ def main():
     print(f"vcm_v = {waves['v(vcm_fixed)'][-1]:.4f}")
     print(f"vdd_power_uw = {-waves['i(vdd)'][-1] * vdd / 2 * 1e6:.2f}")
     print(f"vref_power_uw = {-waves['i(vref_fixed)'][-1] * vref * 1e6:.2f}")
+    print(f"vref_ua = {-waves['i(vref_fixed)'][-1] * 1e6:.3f}")
+    print(f"vcm_offset_mv = {(waves['v(vcm_fixed)'][-1] - 0.75 * waves['v(ref_fixed)'][-1]) * 1e3:.3f}")
+    for copy, moment in released.items():
+        print(f"release_{copy}_us = {moment * 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -53,6 +53,9 @@ xrb_fixed rb_fixed trim_load
 xpp_fixed vcm_fixed en vdd plate_load
 xpn_fixed vcm_fixed en vdd plate_load
 
+* the release edge of the start-up assist leaves trapezoidal ringing on the load currents for microseconds
+.options method=gear
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -62,8 +65,13 @@ let step = ramp_time/200
 if step > 5e-9
   let step = 5e-9
 end
+save vdd ref_fixed vcm_ramp vcm_fixed xramp.assist_n xfixed.assist_n vdd#branch vref_fixed#branch
++ v.xla_ramp.vsense#branch v.xlb_ramp.vsense#branch v.xra_ramp.vsense#branch v.xrb_ramp.vsense#branch
++ v.xla_fixed.vsense#branch v.xlb_fixed.vsense#branch v.xra_fixed.vsense#branch v.xrb_fixed.vsense#branch
 tran $&step $&stop 0 $&step
-wrdata bias_start.dat v(vdd) i(vdd) i(vref_fixed) i(v.xla_ramp.vsense) i(v.xlb_ramp.vsense) i(v.xra_ramp.vsense) i(v.xrb_ramp.vsense) v(vcm_ramp) i(v.xla_fixed.vsense) i(v.xlb_fixed.vsense) i(v.xra_fixed.vsense) i(v.xrb_fixed.vsense) v(vcm_fixed)
+wrdata bias_start.dat v(vdd) i(vdd) i(vref_fixed) v(ref_fixed) v(xramp.assist_n) v(xfixed.assist_n)
++ i(v.xla_ramp.vsense) i(v.xlb_ramp.vsense) i(v.xra_ramp.vsense) i(v.xrb_ramp.vsense) v(vcm_ramp)
++ i(v.xla_fixed.vsense) i(v.xlb_fixed.vsense) i(v.xra_fixed.vsense) i(v.xrb_fixed.vsense) v(vcm_fixed)
 rusage time
 .endc
 .end

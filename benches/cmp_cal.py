@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sustrim.calibration import attenuation, calibration_figures  # noqa: E402
+from sustrim.calibration import attenuation, calibration_figures, first_opening  # noqa: E402
 from sustrim.threshold import search_threshold  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
@@ -70,6 +70,18 @@ def main():
         print(f"cal_clocks = {(done[0] - released[0]) / PERIOD:.2f}")
     else:
         failures.append("reset was never released or caldone never rose")
+
+    # vcm and the trim reference as the top plates first float, against their levels at the end of the run
+    try:
+        opening = first_opening(waves, "v(top)", "v(rst_n)", half)
+        vcm, loop_ref = (waves.at(name, opening - AHEAD) for name in ("v(xcore.vcm)", "v(xcore.xbias.loop_ref)"))
+        print(f"first_open_us = {opening * 1e6:.4f}")
+        print(f"vcm_open_v = {vcm:.5f}")
+        print(f"loop_ref_open_v = {loop_ref:.5f}")
+        print(f"vcm_error_mv = {1e3 * (vcm - waves['v(xcore.vcm)'][-1]):.3f}")
+        print(f"loop_ref_error_mv = {1e3 * (loop_ref - waves['v(xcore.xbias.loop_ref)'][-1]):.3f}")
+    except ValueError as error:
+        failures.append(f"first top-plate opening: {error}")
 
     # a state whose search fails prints no figure of its own, so the rows that need it fail
     thresholds, references, moves = {}, {}, {}

@@ -57,10 +57,11 @@ ccouple_p injp_r xcore.topp 5f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save xcore.topn xcore.topp xcore.clk_a xcore.clk_b da db rst_n caldone inject
+save xcore.topn xcore.topp xcore.clk_a xcore.clk_b da db rst_n caldone inject top xcore.vcm xcore.xbias.loop_ref
 + code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
 tran 1n $&stop 0 4n
 wrdata cal.txt v(xcore.topn) v(xcore.topp) v(xcore.clk_a) v(xcore.clk_b) v(da) v(db) v(rst_n) v(caldone) v(inject)
++ v(top) v(xcore.vcm) v(xcore.xbias.loop_ref)
 + v(code_a4) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b4) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
 rusage time
 .endc

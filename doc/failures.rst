@@ -39,6 +39,27 @@ VCM stuck low with the plates attached
    reached only 0.81 V after 3 us. The divider is four 6.5 kOhm segments, which costs about 52 uW from VREF
    at tt.
 
+Assist release moved VCM by 7 mV
+   The four assist switches (352 um of LVT PMOS) left their channel charge on VCM when they opened, 7 mV
+   at tt (bias_start, tt, 0.1 us ramp). A release edge of 5 to 20 ns made it worse, 9 to 17 mV, because
+   the upper switch, whose source is near VREF, stays on after the lower one is off. The release edge is
+   fast and a 340 um dummy PMOS on VCM, driven by the opposite phase, takes the charge back. The step is
+   0.22 mV or less at every corner on the 0.1 us ramp.
+
+Trapezoidal ringing after the assist release
+   The release edge left a point-to-point oscillation of up to 8 % on the load currents of bias_start for
+   microseconds, while the node voltages stayed smooth. The bench integrates with Gear's method.
+
+Trim reference lagging a fast VREF ramp
+   The loop divider's 1 pF capacitors set loop_ref to half of VREF during a ramp, but the gate of M12 and
+   the resistors' parasitics pulled it 1.3 % low, and it recovered with the divider's 0.6 us time
+   constant (bias_start, ss_cold, 0.1 us ramp). The upper capacitor is 0.6 um longer, which leaves 0.1 %.
+
+Assist delay disturbing the tail currents
+   The first delay was a PMOS copy of the core current charging a capacitor. When it reached VDD the
+   copy left saturation, and its gate charge moved ``vp`` so that ``ibias`` dipped 1.2 % for 40 ns. The
+   delay is charged by a 0.42/8 um PMOS switched by the loop check instead, which touches no bias node.
+
 iref mismatch
    A 4/2 um mirror gave 6 % sigma on iref. An 8/4 um mirror gives 2.7 %.
 

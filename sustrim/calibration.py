@@ -34,6 +34,17 @@ def attenuation(move_low, move_high, step):
     return (move_low - move_high) / step
 
 
+def first_opening(waves, top, reset, level):
+    """Time at which the top-plate switches first open after reset, read as the first fall of their enable."""
+    released = waves.crossings(reset, level)
+    if not released:
+        raise ValueError("reset was never released")
+    falls = [moment for moment in waves.crossings(top, level, rising=False) if moment > released[0]]
+    if not falls:
+        raise ValueError("the top-plate switches never opened after reset")
+    return falls[0]
+
+
 def calibration_figures(thresholds, references):
     """Offsets, worst offsets and spacing, in the unit of the inputs, for the states that are present.
 

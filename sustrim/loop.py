@@ -79,6 +79,23 @@ def settle_time(time, value, since, band=0.01, final_span=100e-9):
     return max(0.0, entry - since)
 
 
+def release_time(time, gate, supply):
+    """Last time a gate rises through half the final supply, for a switch that must end released high."""
+    if len(time) != len(gate) or len(time) != len(supply) or len(time) < 2:
+        raise ValueError("gate and supply waveforms need matching times and at least two points")
+    half = supply[-1] / 2
+    if not half > 0:
+        raise ValueError(f"supply ends at {supply[-1]:g} V, so it never came up")
+    if gate[-1] <= half:
+        raise ValueError(f"gate ends at {gate[-1]:.3g} V, below half the supply: never released")
+    for index in range(len(gate) - 1, 0, -1):
+        low, high = gate[index - 1], gate[index]
+        if low <= half < high:
+            share = (half - low) / (high - low)
+            return time[index - 1] + share * (time[index] - time[index - 1])
+    raise ValueError("gate was high from the start, so no release was seen")
+
+
 def middlebrook(voltage_gain, current_gain):
     """Loop gain from Middlebrook's voltage and current injection ratios at one frequency.
 

@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from sustrim.calibration import attenuation, calibration_figures, worst_magnitude
+from sustrim.calibration import attenuation, calibration_figures, first_opening, worst_magnitude
+from sustrim.waves import Waves
 
 
 def complete():
@@ -69,3 +70,28 @@ def test_attenuation_garbled_input_fails():
         attenuation(1e-3, -1e-3, 0.0)
     with pytest.raises(ValueError, match="finite"):
         attenuation(math.inf, -1e-3, 18.75e-3)
+
+
+def enables(top_falls):
+    times = [index * 1e-9 for index in range(1001)]
+    reset = [0.0 if moment < 100e-9 else 1.8 for moment in times]
+    top = [1.8] * len(times)
+    for start, stop in top_falls:
+        top = [0.0 if start <= moment < stop else value for moment, value in zip(times, top)]
+    return Waves({"time": times, "v(rst_n)": reset, "v(top)": top})
+
+
+def test_first_opening_skips_the_reset():
+    waves = enables([(20e-9, 50e-9), (600.5e-9, 700e-9), (800e-9, 900e-9)])
+    assert first_opening(waves, "v(top)", "v(rst_n)", 0.9) == pytest.approx(600.5e-9, abs=1e-12)
+
+
+def test_first_opening_refuses_what_did_not_happen():
+    with pytest.raises(ValueError, match="never opened"):
+        first_opening(enables([(20e-9, 50e-9)]), "v(top)", "v(rst_n)", 0.9)
+    waves = enables([(600e-9, 700e-9)])
+    waves.columns["v(rst_n)"] = [0.0] * len(waves.time)
+    with pytest.raises(ValueError, match="never released"):
+        first_opening(waves, "v(top)", "v(rst_n)", 0.9)
+    with pytest.raises(ValueError, match="no waveform"):
+        first_opening(enables([(600e-9, 700e-9)]), "v(topp)", "v(rst_n)", 0.9)

@@ -3,7 +3,7 @@ import math
 
 import pytest
 
-from sustrim.loop import middlebrook, phase_margin, read_table, settle_time, supply_ready
+from sustrim.loop import middlebrook, phase_margin, read_table, release_time, settle_time, supply_ready
 
 
 def approach(tau, start, initial, final, stop, spacing):
@@ -136,3 +136,23 @@ def test_read_table(tmp_path):
     path.write_text(" frequency tv_re\n 1 50\n 10 nope\n")
     with pytest.raises(ValueError, match="not a number"):
         read_table(path)
+
+
+def test_release_time_of_a_gate_edge():
+    times = [index * 1e-9 for index in range(1001)]
+    supply = [min(1.8, 1.8 * moment / 100e-9) for moment in times]
+    gate = [0.0 if moment < 400e-9 else min(1.8, (moment - 400e-9) / 10e-9 * 1.8) for moment in times]
+    assert release_time(times, gate, supply) == pytest.approx(405e-9, abs=1e-10)
+
+
+def test_release_time_refuses_a_stuck_or_missing_release():
+    times = [index * 1e-9 for index in range(1001)]
+    supply = [1.8] * len(times)
+    with pytest.raises(ValueError, match="never released"):
+        release_time(times, [0.0] * len(times), supply)
+    with pytest.raises(ValueError, match="high from the start"):
+        release_time(times, [1.8] * len(times), supply)
+    with pytest.raises(ValueError, match="never came up"):
+        release_time(times, [1.8] * len(times), [0.0] * len(times))
+    with pytest.raises(ValueError, match="matching"):
+        release_time(times, [1.8] * 10, supply)
