@@ -20,17 +20,17 @@ T {split compensation, 0.25 pf, starts the output near its level on a fast ramp}
 T {lvt follower drives vref/2 across r2} 360 360 0 0 0.2 0.2 {}
 T {253 um at w=0.35 sets 2.4 ua at tt, width as r1} 560 330 0 0 0.2 0.2 {}
 T {lvt mirror for headroom at 1.62 v, 8/4 for about 3 % matching} 760 360 0 0 0.2 0.2 {}
-T {vcm divider: four 40 kohm segments, 7.5 ua at tt, so with the loop divider vref gives at most 10 ua} -40 680 0 0 0.2 0.2 {}
+T {vcm divider: four 40 kohm segments, 7.5 ua at tt, so with the loop divider vref gives at most 10 ua; 2 um wide for 0.1 % matching} -40 680 0 0 0.2 0.2 {}
 T {38 pf from vref, three times the two top plates, so vcm follows vref at 0.75 and the plates' kicks are divided down} 760 710 0 0 0.2 0.2 {}
 T {loop divider: four 300 kohm segments, 1 ua, with nothing else on loop_ref} -40 1030 0 0 0.2 0.2 {}
 T {1 pf pair so loop_ref follows vref, the upper one 0.6 um longer for the gate of m12 and the resistor parasitics} 760 1060 0 0 0.2 0.2 {}
-T {assist string: 1.2 kohm units, one above vcm and three below, so the ratio is the divider's} -40 1380 0 0 0.2 0.2 {}
+T {assist string: 1.2 kohm units, one above vcm and three below, so the ratio is the divider's; 12 um wide so it matches the divider within 0.3 mv} -40 1380 0 0 0.2 0.2 {}
 T {lvt switches all at vcm, three units above and one below, so their resistances keep the 1:3 ratio} 760 1380 0 0 0.2 0.2 {}
-T {88 um keeps each switch under a tenth of its unit at ss_cold, the lower one 92 um for its larger drop} 760 1410 0 0 0.2 0.2 {}
+T {88 um holds the assist within 0.9 mv of 0.75 vref at every corner, the lower one 92 um for its larger drop} 760 1410 0 0 0.2 0.2 {}
 T {wells on vref, so a reference that comes before vdd does not forward-bias them} 760 1440 0 0 0.2 0.2 {}
 T {dummy of about the switches' gate area on assist, cancels their channel charge at release} 1560 1410 0 0 0.2 0.2 {}
 T {loop check: a quarter of iref against 0.12 of the core current, high once the loop regulates} -40 1730 0 0 0.2 0.2 {}
-T {delay: 0.42/8 pmos into 0.4 pf, about 0.25 us, slower at low vdd} 760 1730 0 0 0.2 0.2 {}
+T {delay: 0.42/8 pmos into 0.35 pf gives vcm time to settle, slower at low vdd} 760 1730 0 0 0.2 0.2 {}
 T {drivers: assist falls before assist_n rises, so the dummy acts first} -40 2080 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -600 0 0 {name=p1 lab=VREF}
 C {devices/opin.sym} -300 -570 0 0 {name=p2 lab=vcm}
@@ -152,19 +152,19 @@ C {devices/lab_pin.sym} 1220 420 0 1 {name=l85 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1180 450 0 0 {name=l86 sig_type=std_logic lab=mirror}
 C {devices/lab_pin.sym} 1220 480 0 1 {name=l87 sig_type=std_logic lab=iref_b}
 C {devices/lab_pin.sym} 1220 450 0 1 {name=l88 sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R3 W=0.35 L=39.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R3 W=2 L=244.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l89 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l90 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l91 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=R4 W=0.35 L=39.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 800 0 0 {name=R4 W=2 L=244.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 770 0 1 {name=l92 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 200 830 0 1 {name=l93 sig_type=std_logic lab=div_2}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l94 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R5 W=0.35 L=39.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 800 0 0 {name=R5 W=2 L=244.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 770 0 1 {name=l95 sig_type=std_logic lab=div_2}
 C {devices/lab_pin.sym} 400 830 0 1 {name=l96 sig_type=std_logic lab=div_1}
 C {devices/lab_pin.sym} 380 800 0 0 {name=l97 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R6 W=0.35 L=39.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 800 0 0 {name=R6 W=2 L=244.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 770 0 1 {name=l98 sig_type=std_logic lab=div_1}
 C {devices/lab_pin.sym} 600 830 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 800 0 0 {name=l100 sig_type=std_logic lab=VSS}
@@ -193,19 +193,19 @@ C {devices/lab_pin.sym} 800 1180 0 1 {name=l116 sig_type=std_logic lab=loop_ref}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1150 0 0 {name=C6 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 1120 0 1 {name=l117 sig_type=std_logic lab=loop_ref}
 C {devices/lab_pin.sym} 1000 1180 0 1 {name=l118 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R11 W=2 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1500 0 0 {name=R11 W=12 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1470 0 1 {name=l119 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 0 1530 0 1 {name=l120 sig_type=std_logic lab=assist_top}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l121 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R12 W=2 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1500 0 0 {name=R12 W=12 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 200 1470 0 1 {name=l122 sig_type=std_logic lab=assist_bot}
 C {devices/lab_pin.sym} 200 1530 0 1 {name=l123 sig_type=std_logic lab=assist_2}
 C {devices/lab_pin.sym} 180 1500 0 0 {name=l124 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R13 W=2 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 1500 0 0 {name=R13 W=12 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 400 1470 0 1 {name=l125 sig_type=std_logic lab=assist_2}
 C {devices/lab_pin.sym} 400 1530 0 1 {name=l126 sig_type=std_logic lab=assist_1}
 C {devices/lab_pin.sym} 380 1500 0 0 {name=l127 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=R14 W=2 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=R14 W=12 L=42.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 1470 0 1 {name=l128 sig_type=std_logic lab=assist_1}
 C {devices/lab_pin.sym} 600 1530 0 1 {name=l129 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 580 1500 0 0 {name=l130 sig_type=std_logic lab=VSS}

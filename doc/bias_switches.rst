@@ -69,31 +69,35 @@ to slew the output up from ground, which takes most of the 0.6 us allowed for st
 VCM divider
 ~~~~~~~~~~~
 
-Four equal res_high_po segments (0.35 x 39.2 um, about 40 kOhm each) divide VREF, and ``vcm`` is taken
+Four equal res_high_po segments (2 x 244.8 um, about 40 kOhm each) divide VREF, and ``vcm`` is taken
 above the lowest three. The divider draws about 7.5 uA at tt, and with the loop divider the cell takes
-at most 9.2 uA from VREF at any corner (table below). VCM sees about 30 kOhm.
+at most 9.4 uA from VREF at any corner (table below). VCM sees about 30 kOhm. The segments are 2 um wide
+so that their mismatch moves VCM by about 0.25 mV (one standard deviation, from the kit's mismatch
+terms).
 
 C4, 21 MIM capacitors of 30 x 30 um (38 pF at tt), runs from VREF to ``vcm``. That is three times the
 two top plates that hang on VCM while the top-plate switches are closed (12.8 pF at tt with their wire
 estimate), so the decoupling and the plates divide a VREF ramp at 0.75 like the resistors, and VCM
 follows VREF without waiting for the 30 kOhm. MIM and plates move together over corners, and by the
-kit's area capacitance the ratio stays between 0.73 and 0.77. The total of about 51 pF on VCM also divides the charge that the plates
-bring back when they close at f10, and the kick of the switches when they open, by four against the
-plates alone.
+kit's area capacitance the ratio stays between 0.73 and 0.77. The total of about 51 pF on VCM also
+divides the charge that the plates bring back when they close at f10, and the kick of the switches when
+they open, by four against the plates alone.
 
 Start-up assist
 ~~~~~~~~~~~~~~~
 
 Through 30 kOhm the divider needs microseconds to recharge the plates, so an assist string of
-res_high_po units (2 x 6 um, about 1.2 kOhm each) is switched across it at start-up: one unit from VREF
-to ``vcm`` and three from ``vcm`` to VSS, the same 1:3 ratio as the four segments. While it is on it
-takes about 0.25 mA from VREF and VCM settles with a time constant of about 50 ns.
+res_high_po units (12 x 42.3 um, about 1.2 kOhm each) is switched across it at start-up: one unit from
+VREF to ``vcm`` and three from ``vcm`` to VSS, the same 1:3 ratio as the four segments. The units are 12
+um wide, so that by the kit's mismatch terms the assist's ratio differs from the divider's by about 0.35
+mV at VCM (one standard deviation). While it is on it takes about 0.25 mA from VREF and VCM settles with
+a time constant of about 50 ns.
 
 The switches are all at ``vcm``, so they see the same voltages and their resistances keep the 1:3
 ratio: three LVT PMOS of 88/0.35 um (M20 to M22) join the upper unit and one of 92/0.35 um (M23) the
 lower three. The lower one is 5 % wider because it carries the same current with a third of the width
 and so drops three times the voltage. With the assist on, VCM is within 0.9 mV of 0.75 VREF at every
-corner (0.87 mV high at ss_cold). The switch wells are on VREF, so a reference that is present before
+corner (0.85 mV high at ss_cold). The switch wells are on VREF, so a reference that is present before
 VDD forward-biases none of them. The far ends of the string are dead ends once the switches are off,
 and the string draws no current.
 
@@ -109,13 +113,23 @@ one and pulls VCM up (9 to 17 mV at tt for edges of 5 to 20 ns).
 
 The switches leave their channel charge on VCM as they open, 7 mV at tt without correction. M24, a
 340/0.35 um LVT PMOS with source and drain on ``vcm``, is driven by ``assist`` and takes that charge
-back as it turns on. The step at release is 0.22 mV or less at every corner. Once released, the switch
+back as it turns on. The step at release is 0.24 mV or less at every corner. Once released, the switch
 gates sit at VDD, at least 0.42 V above their sources. At the end of the run VCM is within 0.06 mV of
-0.75 VREF at tt, ss_hot and ff_hot (``vcm_offset_mv``). At ss_cold 0.30 mV is left, which is the
-assist's own 0.87 mV decaying through the divider.
+0.75 VREF at tt, ss_hot and ff_hot (``vcm_offset_mv``). At ss_cold 0.31 mV is left, which is the
+assist's own 0.85 mV decaying through the divider.
 
-On a 20 us ramp the assist lets go when VDD is 1.07 to 1.27 V, while VREF is still rising. Until VDD passes VREF plus a threshold the upper switches stay partly on and hold VCM up to
-32 mV high (ff_hot), and the divider and C4 bring it back to within 0.5 mV by the end of the ramp.
+On a 20 us ramp the assist lets go when VDD is 1.07 to 1.27 V, while VREF is still rising. Until VDD
+passes VREF plus a threshold the upper switches stay partly on and hold VCM up to 33 mV high (ff_hot),
+and the divider and C4 bring it back to within 0.52 mV by the end of the ramp.
+
+In the calibration testbench the top plates first open 0.750 us after the start of the supply ramp.
+With two mismatch seeds at tt, VCM was then 0.36 and 0.41 mV below its level at the end of the run,
+and ``loop_ref`` 0.43 and 0.44 mV above its own (``signoff sim signoff/sar_adc.toml cmp_cal --corner tt
+--samples 2``, the comparator pair extracted and the other cells from their schematics). The same run
+gave a calibrated offset of 0.63 and 0.59 mV, a spacing of 16.67 and 16.73 mV and 61.71 clocks of
+calibration. ``cmp_cal`` prints these as ``vcm_open_v``, ``loop_ref_open_v``, ``vcm_error_mv`` and
+``loop_ref_error_mv``, read 1 ns before the first fall of the controller's ``top`` after reset. It was
+not run at the other corners.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -154,10 +168,10 @@ Figure             tt      ss_cold ss_hot  ff_hot
 ibias (uA)         2.501   1.923   2.657   3.501
 iref (uA)          2.400   2.182   2.064   2.647
 iref x UT / ibias  24.8    24.8    25.6    25.0
-vcm (V)            0.9000  0.9002  0.9000  0.8999
-VREF current (uA)  8.508   7.889   7.359   9.186
+vcm (V)            0.9000  0.9003  0.9000  0.8999
+VREF current (uA)  8.513   7.706   7.182   9.424
 VDD power (uW)     33.4    24.5    29.4    48.1
-VREF power (uW)    10.2    9.5     8.8     11.0
+VREF power (uW)    10.2    9.2     8.6     11.3
 ================== ======= ======= ======= =======
 
 ``ibias`` spans -23 % to +40 % of its tt value because it is PTAT over a resistor. ``iref`` spans -14 %
@@ -278,8 +292,8 @@ settle_us, 0.1 us ramp          0.154   0.210   0.194   0.140   0.6 max
 settle_us, VREF fixed, 0.1 us   0.136   0.182   0.171   0.114
 settle_us, 20 us ramp           0       0       0       0       0.6 max
 release_ramp_us, 0.1 us ramp    0.377   0.598   0.583   0.284
-vref_ua (reported)              8.508   7.889   7.359   9.186
-vcm_offset_mv, 0.1 us ramp      0.027   0.296   0.056   -0.028
+vref_ua (reported)              8.513   7.706   7.182   9.424
+vcm_offset_mv, 0.1 us ramp      0.030   0.311   0.054   -0.025
 phase_margin_deg                83.5    86.0    84.6    80.4    60 min
 unity_mhz                       4.72    3.24    3.78    6.77
 dc_gain_db                      33.9    32.8    32.4    34.2
@@ -316,7 +330,7 @@ Limitations
 - The VCM decoupling is 19,000 um2 of MIM, about four times the area of the two arrays' units.
 - While the start-up assist is on, the cell takes about 0.25 mA from VREF for up to 0.6 us after a fast
   supply ramp, and longer on a slow one.
-- On a slow supply ramp the assist lets go before VREF has settled, and VCM is off by up to 32 mV for a
+- On a slow supply ramp the assist lets go before VREF has settled, and VCM is off by up to 33 mV for a
   few microseconds (section Start-up assist).
 - ``iref`` mismatch (2.7 % standard deviation from three seeds) is set by the 8/4 um LVT mirror. A
   larger mirror would need more headroom than the follower has at 1.62 V.

@@ -44,7 +44,7 @@ Assist release moved VCM by 7 mV
    at tt (bias_start, tt, 0.1 us ramp). A release edge of 5 to 20 ns made it worse, 9 to 17 mV, because
    the upper switch, whose source is near VREF, stays on after the lower one is off. The release edge is
    fast and a 340 um dummy PMOS on VCM, driven by the opposite phase, takes the charge back. The step is
-   0.22 mV or less at every corner on the 0.1 us ramp.
+   0.24 mV or less at every corner on the 0.1 us ramp.
 
 Trapezoidal ringing after the assist release
    The release edge left a point-to-point oscillation of up to 8 % on the load currents of bias_start for
@@ -59,6 +59,14 @@ Assist delay disturbing the tail currents
    The first delay was a PMOS copy of the core current charging a capacitor. When it reached VDD the
    copy left saturation, and its gate charge moved ``vp`` so that ``ibias`` dipped 1.2 % for 40 ns. The
    delay is charged by a 0.42/8 um PMOS switched by the loop check instead, which touches no bias node.
+
+Assist and divider mismatched by 2 to 3 mV
+   With 0.35 um segments and 2 um assist units, the calibration bench at tt (one mismatch seed) showed
+   the assist holding VCM 3.1 mV under 0.75 VREF, and VCM was still 1.7 mV from its final level at the
+   first top-plate opening, because it relaxes through the divider's 2 us time constant. The kit's
+   mismatch terms give about 1.5 mV for the divider and 2.2 mV for the assist, mostly from the narrow
+   bodies and the assist's contact heads. The segments are 2 um wide and the assist units 12 um wide,
+   for about 0.35 mV between the two.
 
 iref mismatch
    A 4/2 um mirror gave 6 % sigma on iref. An 8/4 um mirror gives 2.7 %.
