@@ -18,10 +18,10 @@ spice/bottom_switches.spice: scripts/gen_switches.py scripts/gen_cdac.py
 pytest:
 	python3 -m pytest -q tests
 
-# seven runs at once: a converter-level run holds up to 2.5 GB, and adc_sine's second part and adc_power's
-# gate netlist (5.4 GB) wait for free memory before they start, so all fits in the machine's 23 GB
-# (document Design failures, section Power run stopped by the memory limit)
-SIGNOFF_CORES ?= 7
+# eight runs at once: a converter-level run holds at most 1.8 GB with the sized switches, and adc_sine's
+# second part and adc_power's gate netlist (5.4 GB) wait for free memory before they start, so all fits in
+# the machine's 23 GB (document Design failures, section Power run stopped by the memory limit)
+SIGNOFF_CORES ?= 8
 
 # the verdict is signoff's last line, and only SIGNOFF PASS is signed off
 signoff: all

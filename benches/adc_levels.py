@@ -6,11 +6,13 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sustrim import codes, conversion  # noqa: E402
+from sustrim.calibration import common_level_error  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 from deck_cpu import print_cpu, print_profile  # noqa: E402
 
 BITS = [f"v(dout{bit})" for bit in range(9, -1, -1)]
+PERIOD = 35.714e-9
 
 
 def main():
@@ -42,6 +44,11 @@ def main():
     for name, value in conversion.race_figures(races).items():
         print(f"{name} = {value}")
     print(f"b_late_clocks = {conversion.late_b_clocks(waves, 'v(xcore.clk_a)', 'v(xcore.clk_b)', 'v(smp)', half)}")
+
+    # vcm at every opening of the top plates, calibration included, against its level over the last two
+    # conversions
+    settled_from = samples[3] - 0.5 * PERIOD
+    print(f"vcm_error_mv = {1e3 * common_level_error(waves, 'v(xcore.vcm)', 'v(top)', half, 1e-9, settled_from):.3f}")
 
 
 if __name__ == "__main__":

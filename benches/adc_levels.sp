@@ -24,10 +24,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 top smp caldone ainp ainn
-+ xcore.clk_a xcore.clk_b xcore.done_a xcore.done_b xcore.winb_raw
++ xcore.clk_a xcore.clk_b xcore.done_a xcore.done_b xcore.winb_raw xcore.vcm
 tran 1n 5.3u
 wrdata levels.txt v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(top) v(smp) v(caldone) v(ainp) v(ainn) v(xcore.clk_a) v(xcore.clk_b) v(xcore.done_a) v(xcore.done_b) v(xcore.winb_raw)
++ v(xcore.vcm)
 rusage all
 .endc
 

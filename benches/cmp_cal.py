@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from sustrim.calibration import attenuation, calibration_figures, first_opening  # noqa: E402
+from sustrim.runlog import analysis_seconds, peak_megabytes, solver_counts  # noqa: E402
 from sustrim.threshold import search_threshold  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
@@ -48,13 +48,6 @@ def state_search(waves, state, half):
 
 def code(waves, prefix, time, half):
     return sum(int(waves.at(f"v({prefix}{bit})", time) > half) << bit for bit in range(5))
-
-
-def analysis_seconds(log):
-    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", log)
-    if not found:
-        raise ValueError("the log gives no analysis time")
-    return float(found[-1])
 
 
 def main():
@@ -107,10 +100,15 @@ def main():
         if waves.time[0] <= middle <= waves.time[-1]:
             print(f"code_{name} = {code(waves, prefix, middle, half)}")
 
+    # the solver profile of every run, so that the cost of the converter's largest bench stays in view
     try:
-        print(f"cpu_s = {analysis_seconds((folder / 'run.log').read_text(errors='replace')):.1f}")
+        log = (folder / "run.log").read_text(errors="replace")
+        print(f"cpu_s = {analysis_seconds(log):.1f}")
+        print(f"memory_mb = {peak_megabytes(log):.0f}")
+        for name, count in solver_counts(log).items():
+            print(f"{name} = {count}")
     except (OSError, ValueError) as error:
-        failures.append(f"no CPU time: {error}")
+        failures.append(f"no solver profile: {error}")
 
     for line in failures:
         print(line, file=sys.stderr)

@@ -63,7 +63,7 @@ tran 1n $&stop 0 4n
 wrdata cal.txt v(xcore.topn) v(xcore.topp) v(xcore.clk_a) v(xcore.clk_b) v(da) v(db) v(rst_n) v(caldone) v(inject)
 + v(top) v(xcore.vcm) v(xcore.xbias.loop_ref)
 + v(code_a4) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b4) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
-rusage time
+rusage all
 .endc
 
 .end

@@ -62,3 +62,27 @@ def calibration_figures(thresholds, references):
     if "offset_a_mod" in figures and "offset_b_mod" in figures:
         figures["shift"] = thresholds["a_mod"] - thresholds["b_mod"]
     return figures
+
+
+
+def common_level_error(waves, vcm, top, level, ahead, settled_from):
+    """Largest distance of VCM, just ahead of each opening of the top-plate switches, from its settled level.
+
+    The settled level is VCM's time average from settled_from to the end of the run, which should span
+    whole conversions. Openings are the falls of the top-plate enable.
+    """
+    openings = waves.crossings(top, level, rising=False)
+    if not openings:
+        raise ValueError("the top-plate switches never opened")
+    times, values = waves.time, waves[vcm]
+    if not times[0] <= settled_from < times[-1]:
+        raise ValueError(f"{settled_from:g} s leaves no part of the run to take the settled level from")
+    start = waves.at(vcm, settled_from)
+    area, moment, value = 0.0, settled_from, start
+    for later, level_after in zip(times, values):
+        if later <= settled_from:
+            continue
+        area += 0.5 * (value + level_after) * (later - moment)
+        moment, value = later, level_after
+    settled = area / (times[-1] - settled_from)
+    return max(abs(waves.at(vcm, opening - ahead) - settled) for opening in openings)

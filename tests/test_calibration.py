@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from sustrim.calibration import attenuation, calibration_figures, first_opening, worst_magnitude
+from sustrim.calibration import attenuation, calibration_figures, common_level_error, first_opening, worst_magnitude
 from sustrim.waves import Waves
 
 
@@ -95,3 +95,32 @@ def test_first_opening_refuses_what_did_not_happen():
         first_opening(waves, "v(top)", "v(rst_n)", 0.9)
     with pytest.raises(ValueError, match="no waveform"):
         first_opening(enables([(600e-9, 700e-9)]), "v(topp)", "v(rst_n)", 0.9)
+
+
+def common_level_run(dip):
+    # vcm settled at 0.9 V, with one dip of the given size after the switches close and through their second
+    # opening; the dense samples around the dip must not weigh on the settled level
+    time = [0.0, 1e-6, 1.9e-6, 1.95e-6, 1.96e-6, 1.97e-6, 1.98e-6, 2.0e-6, 2.05e-6, 3.0e-6, 4.0e-6]
+    vcm = [0.9, 0.9, 0.9, 0.9, 0.9, 0.9 - dip, 0.9 - dip, 0.9 - dip, 0.9, 0.9, 0.9]
+    top = [1.8, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8, 0.0, 0.0, 0.0, 0.0]
+    return Waves({"time": time, "v(vcm)": vcm, "v(top)": top})
+
+
+def test_common_level_error_finds_the_dip_ahead_of_an_opening():
+    error = common_level_error(common_level_run(3e-3), "v(vcm)", "v(top)", 0.9, 1e-9, 0.0)
+    assert error == pytest.approx(3e-3, rel=0.1)
+
+
+def test_common_level_error_is_small_without_a_dip():
+    assert common_level_error(common_level_run(0.0), "v(vcm)", "v(top)", 0.9, 1e-9, 0.0) < 1e-9
+
+
+def test_common_level_error_needs_an_opening():
+    waves = Waves({"time": [0.0, 1e-6], "v(vcm)": [0.9, 0.9], "v(top)": [1.8, 1.8]})
+    with pytest.raises(ValueError):
+        common_level_error(waves, "v(vcm)", "v(top)", 0.9, 1e-9, 0.0)
+
+
+def test_common_level_error_needs_a_settling_window_inside_the_run():
+    with pytest.raises(ValueError):
+        common_level_error(common_level_run(0.0), "v(vcm)", "v(top)", 0.9, 1e-9, 5e-6)
