@@ -276,6 +276,34 @@ Power run stopped by the memory limit
    the machine's used memory peaked at 19.1 GB (``free``, sampled every 30 s by a loop started beside the
    run), and the power row was met with 0.4186 mW at tt.
 
+CI over its time budget
+   The clean-clone run of ``.ci/run`` on commit 6962d72 took 110 minutes against the 120 that a landing
+   allows, and a later one with other runs on the machine took 126. The cost was in the bottom-plate
+   switches, which held 1672 of the core's 2540 transistors, each net carrying the 228-unit sizes and its own
+   30-transistor break-before-make logic. Each kit transistor adds about five circuit equations, and 56 % of
+   a calibration run went to device evaluation. The switches are now sized to their nets with 16 transistors
+   each and one sampling driver a side (780 transistors for the 44 nets and both drivers).
+
+   ``rusage all`` of one cmp_cal run at tt (seed 1, extracted pair, other cells from their schematics), by
+   ``signoff sim signoff/sar_adc.toml cmp_cal --corner tt --samples 2 -j 2``, before on commit 17416f3 and
+   after on the tree of commit d8d38ef, each with other benches running on the machine:
+
+   ======================== ========== ==========
+   Figure                   before     after
+   ======================== ========== ==========
+   circuit equations        13,992     9,262
+   transient time points    14,608     14,520
+   Newton iterations        50,791     49,999
+   analysis time (s)        923.8      663.9
+   of it, device evaluation 521.1      367.6
+   of it, factorisation     271.4      206.8
+   peak program size (MB)   2387       1692
+   ======================== ========== ==========
+
+   The time points and iterations stay, since the circuit's activity is the same, and the cost of each falls
+   with the equations. cmp_cal now prints its peak memory, time points, iterations and equations in every
+   run, and adc_levels, adc_sine and adc_power print their peak memory, so that the cost stays in view.
+
 Layout
 ------
 
