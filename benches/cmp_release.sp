@@ -135,6 +135,10 @@ rinjp injp injp_r 1k
 ccouple_n injn_r xcore.topn 5f
 ccouple_p injp_r xcore.topp 5f
 
+* the deck has no xspice device, so ngspice would run it at trtol 7, whose 50 ps steps at a latch edge seed
+* the regeneration of the latch (85 ps at ss_cold) with a false imbalance of several mV
+.options reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 set wr_singlescale
