@@ -49,7 +49,7 @@ hand with ngspice, gave a plate move of 0.169 mV without the devices and 0.0009 
 to 0.0010 mV at ss_cold, ss_hot and ff_hot (0.171 to 0.176 mV without them).
 
 ``signoff sim signoff/sar_adc.toml cmp_release --corner CORNER --schematic`` on a scratch copy with the changed
-preamplifier gave:
+preamplifier, with the bench then still at ngspice's default time-step control (trtol 7), gave:
 
 ============== ======= ======= ======= =======
 Figure (mV)    tt      ss_cold ss_hot  ff_hot
@@ -58,27 +58,36 @@ code_move_zero 0.0008  0.0006  -0.0009 0.0008
 release diff.  0.0051  2.7641  0.013   0.0003
 ============== ======= ======= ======= =======
 
-The plates no longer move, but at ss_cold the threshold kept after the second release was 2.76 mV from the
+The plates no longer moved, but at ss_cold the threshold kept after the second release was 2.76 mV from the
 one kept after the first. A rerun by hand of that deck with the code held at 16 through both releases gave
-the same two thresholds to four digits, so the difference does not come from the code move. It comes from
-the order of the releases, 0.6 us apart, and appears only with the neutralisation. On the unchanged schematic
-the same bench gave 0.1695 mV at ss_cold, of which the plate move is 0.117 mV. The cause was not found, so
-the change was not kept.
+the same two thresholds to four digits, so the difference did not come from the code move. The change was
+set aside until the cause was known (attempt 3).
 
 Attempt 3: overlap neutralised by MIM capacitors
 ------------------------------------------------
 
 The devices of attempt 2 were replaced by two cap_mim_m3_1 of 2.3 x 2.3 um, from each input to the opposite
-output, to rule out the off devices' junctions and depletion charge. The hand-run deck gave a plate move of
-0.006 mV at tt, -0.035 mV at ss_cold and ss_hot and 0.041 mV at ff_hot, since the capacitors follow the
-capacitance corner and the overlap follows the transistor corner. cmp_release on the schematic gave 0.0071 mV
-at tt and 2.226 mV at ss_cold, again with the plate move gone (-0.024 mV) and the two releases 2.2 mV apart.
-ss_hot and ff_hot were not run. The change was not kept.
+output, so that no junction or depletion charge is added. The hand-run deck gave a plate move of 0.006 mV at
+tt, -0.035 mV at ss_cold and ss_hot and 0.041 mV at ff_hot, since the capacitors follow the capacitance corner
+and the overlap follows the transistor corner. At trtol 7, cmp_release on the schematic gave 0.0071 mV at tt
+and 2.226 mV at ss_cold, again with the plate move gone (-0.024 mV).
 
-Status
-------
+The ss_cold difference is an error of the time-step control. cmp_release has no XSPICE device, so ngspice ran
+it at trtol 7 with steps of about 50 ps at each latch edge, against a regeneration time constant of about
+85 ps at ss_cold. The first step after the edge seeded the latch with an imbalance of several mV, which
+depended on where the time points fell on the edge and so on the release. Copies of the deck run by hand with
+``.options reltol=1e-4 trtol=1``, and with trtol 7 and a breakpoint forced every 5 ps for 1.2 ns at each latch
+edge, agreed within 4 uV, and the latch then turned at 0.00 to 0.04 mV of preamplifier output, as a latch
+without mismatch must. At trtol 7 the kept thresholds at ss_cold had been 2.6 to 5.6 mV off, with or without
+the capacitors. On the schematic with the tight options:
 
-Three attempts are recorded. The row stays pending at its best figure, 0.232 mV at ff_hot on the extracted
-pair in the clean-clone run on commit 6962d72. Both neutralisations remove the plate move that the row was
-written against, so the next step is to find why the neutralised comparator's threshold depends on the order
-of the releases at ss_cold before either is drawn.
+============================== ======= ======= ======= =======
+release_difference_mv          tt      ss_cold ss_hot  ff_hot
+============================== ======= ======= ======= =======
+with the MIM capacitors        0.0000  0.0397  0.0290  0.0456
+without them                   not run 0.1018  not run not run
+============================== ======= ======= ======= =======
+
+cmp_release now carries ``.options reltol=1e-4 trtol=1``. With the capacitors, cmp_decide, trim_step,
+race_threshold and cmp_noise at tt on the schematic met their rows (moderate decision 0.581 ns, low-noise
+noise 0.216 mV, trim figures unchanged).
