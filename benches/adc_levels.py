@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from sustrim import codes, conversion  # noqa: E402
+from sustrim import codes, conversion, race  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 from deck_cpu import print_cpu  # noqa: E402
@@ -36,9 +36,9 @@ def main():
     print(f"offset_lsb = {offset:.3f}")
     print(f"error_lsb = {max(abs(error) for error in errors):.3f}")
 
-    # the arbiter gives a tie to A on purpose, so a lead under 15 ps counts as a tie
+    # a lead inside the arbiter's designed window counts as a tie
     races = conversion.races(waves, "v(xcore.clk_a)", "v(xcore.clk_b)", "v(xcore.done_a)", "v(xcore.done_b)",
-                             "v(xcore.winb_raw)", half, tie=15e-12)
+                             "v(xcore.winb_raw)", half, tie=race.WINDOW)
     for name, value in conversion.race_figures(races).items():
         print(f"{name} = {value}")
     print(f"b_late_clocks = {conversion.late_b_clocks(waves, 'v(xcore.clk_a)', 'v(xcore.clk_b)', 'v(smp)', half)}")

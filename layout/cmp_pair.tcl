@@ -428,10 +428,12 @@ proc mirrored {a_list middle} {
 proc mirror_of {a_list} {
     global piece
     set b_list {}
-    set race {xrace/XM1 xrace/XM5 xrace/XM2 xrace/XM6 xrace/XM3 xrace/XM7 xrace/XM4 xrace/XM8}
+    set race {xrace/XM1 xrace/XM5 xrace/XM2 xrace/XM6 xrace/XM3 xrace/XM7 xrace/XM4 xrace/XM8
+              xrace/XM9 xrace/XM11 xrace/XM10 xrace/XM12 xrace/XM13 xrace/XM19 xrace/XM14 xrace/XM20
+              xrace/XM15 xrace/XM21 xrace/XM16 xrace/XM22}
     foreach id [lreverse $a_list] {
         if {![regsub {^xa/} $id xb/ other]} {
-            # the race arbiter's done_a half against its done_b half
+            # the race arbiter's A half against its B half
             regexp {^([^#]*)(#.*)$} $id -> path unit
             set other [dict get $race $path]$unit
         }
@@ -576,8 +578,9 @@ set trim_l [named xa/xtrim {XM30 XM28}]
 set trim_r [named xa/xtrim {XM29 XM31}]
 foreach id $trim_r { set piece($id,flip) 1 }
 # the set-reset stage and done gate: the devices that xb drives left of the axis and their mirror images, those
-# that yb drives, right of it, so that xb and yb stay short and alike; the done gate's inverter on the axis and
-# the race arbiter's done_a half beyond the right side (B's mirror image beside B's), the rest of it in the middle
+# that yb drives, right of it, so that xb and yb stay short and alike; the done gate's inverter on the axis.
+# The race arbiter is one group in the middle, its A half the mirror image of its B half about x = 0, with the
+# two nand gates innermost so that na and nb stay short and alike; the winb inverter on the axis
 proc sr_side {left} {
     global piece
     set partner {XM30 XM40 XM27 XM37 XM23 XM33 XM32 XM22 XM26 XM36 XM16 XM17
@@ -598,10 +601,10 @@ lassign [sr_side {XM30 XM27 XM23 XM32 XM26 XM16}] sr_p_left sr_p_right
 lassign [sr_side {XM31 XM29 XM25 XM34 XM28 XM18}] sr_n_left sr_n_right
 set sr_p_mid [named xa/xlatch XM20]
 set sr_n_mid [named xa/xlatch XM21]
-set sr_p_right [concat $sr_p_right [named xrace {XM1 XM2}]]
-set sr_n_right [concat $sr_n_right [named xrace {XM3 XM4}]]
-set race_n [named xrace {XM11 XM12 XM15 XM16 XM18}]
-set race_p [named xrace {XM9 XM10 XM13 XM14 XM17}]
+set race_p_left [named xrace {XM13 XM14 XM9 XM2 XM1}]
+set race_n_left [named xrace {XM15 XM16 XM10 XM4 XM3}]
+set race_p [concat $race_p_left [named xrace XM17] [mirror_of $race_p_left]]
+set race_n [concat $race_n_left [named xrace XM18] [mirror_of $race_n_left]]
 set core_x 0
 foreach list [list $core_n $core_p] {
     set core_x [expr {max($core_x, [width_of $list] / 2 + [u 2.0])}]
