@@ -101,9 +101,58 @@ and stay low until the first decision. A DC operating point can still find eithe
 Race
 ----
 
-Two cross-coupled NAND2 gates form the mutual-exclusion element, and a NAND SR latch after it holds
-``winb``. The A-side pull-down is 1.26 um against 0.84 um, so a tie goes to A. B must be 5 to 10 ps earlier
-to win.
+Two cross-coupled NAND2 gates form the mutual-exclusion element. ``na`` falls when ``done_a`` rises first
+and ``nb`` when ``done_b`` does. Each of the two nodes drives only the other NAND gate and its own
+metastability filter, a PMOS from the other node and an NMOS to VSS, both gated by the node itself. The
+grant ``ga`` therefore rises only once ``nb`` is a threshold above ``na`` (``gb`` likewise), and both grants
+stay low while the pair is metastable. A NOR set-reset latch on the grants holds ``winb``. It is set by
+``gb``, cleared by ``ga`` and holds while both DONE signals are low. Because the latch hangs on the grants,
+its state does not load ``na`` and ``nb``, and the previous winner moved the tie by 0.03 ps on the schematic
+at tt (0.84 um pull-downs on both sides, ``winb`` holding A or B before the race).
+
+The NAND pull-downs are 1.68 um wide, so that the race resolves quickly against the wiring of ``na`` and
+``nb``. A's pull-downs are 1.74 um, which gives a tie to A by about 2 ps on the drawn pair. The arbiter
+must capture B whenever B's DONE leads A's by more than 10 ps (row ``race_window``), and the converter
+benches count a closer race as a tie. In the drawing the arbiter is one group in the middle of the pair
+(document Comparator pair layout, section Matching).
+
+``race_window`` finds the lead that each side needs. Both comparators run in moderate mode at the
+untrimmed centre with their fixed branches, as in a race, on top plates of 5.5 pF behind a floating 1 kOhm
+source. Their latch clocks come through kit ``clkbuf_4`` cells with the same race edge, and ``da``, ``db``
+and ``winb`` drive kit ``buf_1`` cells. The input difference sets each comparator's overdrive against its
+own threshold and so moves the two decisions against each other. A bisection of 12 steps over -2 to 16 mV
+of input difference finds where the captured side changes, and the leads are measured at the two ends of
+its last interval, at the pair's ports ``done_a`` and ``done_b`` and at half the supply, as adc_levels
+measures them. Before each race the bench clocks B alone and then A alone and waits 15 ns. Both hold
+latches then hold the decision that the race repeats and ``winb`` holds A, which B must overturn. The
+operating point alone would leave the latches as the previous trial left them. Breakpoints every 5 ps
+hold the time step through the decisions, because a 50 ps limit moved the tie by 2 ps on the schematic.
+
+Figures from ``signoff sim signoff/sar_adc.toml race_window --corner CORNER`` on the tree of commit
+b81d743, on the extracted pair (with ``--schematic`` on the schematic), with the bias cell from its
+schematic and no mismatch:
+
+==================================== ========= ========= ========= =========
+Figure                               tt        ss_cold   ss_hot    ff_hot
+==================================== ========= ========= ========= =========
+lead B needs, extracted (ps)         2.016     2.506     3.061     1.955
+lead A needs, extracted (ps)         -1.979    -2.454    -3.005    -1.926
+lead B needs, schematic (ps)         0.781     0.802     1.150     0.892
+lead A needs, schematic (ps)         -0.741    -0.748    -1.086    -0.861
+bench CPU, extracted (s)             231       238       258       247
+==================================== ========= ========= ========= =========
+
+A negative lead means that the side wins while its DONE is that much late. The arbiter's window with
+mismatch was not simulated. With the revised arbiter on the tree of commit b81d743,
+``signoff sim signoff/sar_adc.toml cmp_decide race_threshold trim_step --corner tt -j 2`` on the extracted
+pair gave a moderate decision of 1.125 ns (low-noise 1.107 ns), threshold changes in the first race of
+0.239 LSB for A and 0.159 LSB for B, a half-step ratio of 0.5025 and a trim range of 21.11 mV, against
+1.103 ns, 0.241 and 0.162 LSB, 0.503 and 21.11 mV in the clean-clone run on commit 6962d72. The other
+corners of these benches were not rerun.
+
+The first cut of the arbiter, with the set-reset latch on ``na`` and ``nb`` and a 1.26 um A pull-down
+against 0.84 um, needed 13.6 ps at tt on the schematic and 29.3 ps on the extraction in the same bench
+(document Design failures, section Arbiter biased towards A on the drawn pair).
 
 Figures
 -------
@@ -164,6 +213,8 @@ configuration, with the bias block feeding the comparator.
 * Headroom with code 31 and the fixed branch on, inputs balanced: the lower preamplifier output was
   1.017 V in low-noise mode and 1.305 V in moderate mode at ss_hot, 1.157 V and 1.377 V at ss_cold.
 * Supply ramps of 0.1 us and 1 us with the latch clocks low: ``outp``, ``outn``, ``done`` and ``winb``
-  came up low at all four corners. The power-up state of ``winb`` is not specified.
-* Race ties: with ``done_b`` leading by 2 ps or less, or lagging, A won at every corner. B won when it led
-  by 10 ps (5 ps at tt).
+  came up low at all four corners with the first cut of the arbiter. These ramps were not rerun with the
+  revised arbiter. The power-up state of ``winb`` is not specified.
+* Race ties of the first cut of the arbiter: with ``done_b`` leading by 2 ps or less, or lagging, A won at
+  every corner. B won when it led by 10 ps (5 ps at tt). ``race_window`` replaces these decks (section
+  Race).

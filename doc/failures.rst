@@ -59,7 +59,9 @@ Trim DAC segment ratios
    cell on about 0.5 mV off centre. Every segment is now made of whole units.
 
 Race ties went to B at ss_cold
-   The arbiter was symmetric. The A-side pull-down is 1.26 um against 0.84 um, so a tie goes to A.
+   The arbiter was symmetric. The A-side pull-down was made 1.26 um against 0.84 um, so that a tie went to
+   A. On the drawn pair that bias grew to about 29 ps, and the arbiter was revised (section Arbiter biased
+   towards A on the drawn pair).
 
 Trim DAC recovery after off mode
    When a comparator was switched off the mirror gate line was released, and B's trim took about 70 ns to
@@ -157,8 +159,9 @@ Latch hold bench at two crossings
 Race measurement
    The first adc_levels run at tt counted 19 of 30 races as captured by the wrong comparator. All of them
    were near-ties, with DONE edges 4 to 8 ps apart, which the arbiter gives to A by design. The
-   measurement now counts a lead under 15 ps as a tie, and every race outside that window was captured by
-   the first DONE.
+   measurement then counted a lead under 15 ps as a tie, and every race outside that window was captured by
+   the first DONE. It now takes its window from the arbiter's design figure of 10 ps (row
+   ``race_window``) instead (section Arbiter biased towards A on the drawn pair).
 
 Simulation time
    The bottom-plate switches carry about 1000 of the core's transistors, and with them the whole converter
@@ -240,6 +243,30 @@ Wiring on the preamplifier outputs
    2.32 ns at ss_cold, against 1.16 ns for the schematic in the first cut's clean-clone run, within the
    2.5 ns of the specification. The layout was not changed for it, and the estimates are gone from the
    SPICE levels.
+
+Arbiter biased towards A on the drawn pair
+   Runs of the calibrated converter on the extracted pair captured A in four races in which B's DONE led
+   A's by 15.6 to 20.9 ps at the pair's ports, against a designed bias of 5 ps at tt. The new bench
+   ``race_window`` gave the lead that B needed at tt as 13.6 ps on the schematic and 29.3 ps on the
+   extraction. Three causes added up. The set-reset latch hung on ``na`` and ``nb`` directly, and its state
+   loaded them unequally, so the previous winner was favoured (8.8 ps on the schematic with ``winb``
+   holding B before the race, 13.6 ps with it holding A). The 1.26 um A pull-down against 0.84 um was a
+   large bias for a slow race. On the drawing ``na`` and ``nb`` carried 15.0 and 13.5 fF of wiring, and the
+   DONE edges took 100 to 106 ps from 20 to 80 %, so near a tie both NAND outputs fell together to about
+   half the supply and stayed there for some 600 ps (tt), while the strength difference steered the
+   outcome.
+
+   Fix: each NAND output now feeds a metastability filter, and a NOR set-reset latch hangs on the filtered
+   grants, so that nothing with state loads ``na`` and ``nb``. The whole arbiter is drawn as one
+   mirror-symmetric group in the middle of the pair, which leaves ``na`` and ``nb`` with 14.9 and 14.7 fF.
+   With that drawing and equal 0.84 um pull-downs the extraction gave -0.02 ps at tt, and with A's at
+   0.94 um it gave 9.9 ps, so the size difference alone now sets the window, and strongly. In the
+   extraction with the device widths edited, pull-downs of 1.68 um with A's 3.6 % wider gave 2.0 ps
+   against 3.2 ps for 0.84 um with the same difference, because the wider gates leave the metastable point
+   sooner. The pull-downs are therefore 1.68 um, with A's at 1.74 um, and ``race_window`` gives 2.0 to
+   3.1 ps on the extraction at the four corners (document Comparator chain, section Race). The pair's own
+   sign-off passed, and its moderate decision is about 2 % slower (document Comparator pair layout,
+   section Sign-off figures).
 
 Held decision coupled to one input
    With the extracted pair of commit 8960992, ``signoff sim signoff/sar_adc.toml cmp_cal --corner ff_hot

@@ -34,7 +34,7 @@ configuration the cell lists the layout, and every comparator bench runs on the 
 Floorplan
 ---------
 
-The block is 234.5 um wide and 280.8 um high. Rows run across it from bottom to top; A is on the left half and
+The block is 234.5 um wide and 284.3 um high. Rows run across it from bottom to top; A is on the left half and
 B is its mirror image on the right half. Each row has a channel of metal2 tracks below it (gates, the lower
 ends of resistors, the row's tap) and one above it (sources and drains, the upper ends of resistors).
 
@@ -46,14 +46,14 @@ Rows  Contents                                                                  
 8     trim DAC switches and logic, preamplifier tail mirror (units of W 4, L 1),   4.57 um
       tail switches and mode logic, n-channel
 9     trim DAC and preamplifier logic, preamplifier load switches, p-channel       2.81 um
-10    res_high_po resistors of both preamplifiers and both trim DACs, one row, two 48.16 um
-      dummies at each end
+10    res_high_po resistors of both preamplifiers and both trim DACs, one row,     48.16 um
+      two dummies at each end
 11-12 preamplifier input pairs of A and B, cross-quad, a dummy at each end         6.82 um
 13    latch cores, n-channel: tail, input pair, cross-coupled pair, x/y inverters  2.57 um
 14    latch cores, p-channel: cross-coupled pair, resets, x/y inverters, and the   3.81 um
       trim DAC's output switches beside each core
-15    set-reset stages and done gates, p-channel; race arbiter                    2.49 um
-16    set-reset stages and done gates, n-channel; race arbiter                    1.83 um
+15    set-reset stages and done gates, p-channel; race arbiter in the middle       2.49 um
+16    set-reset stages and done gates, n-channel; race arbiter in the middle       2.31 um
 ===== ============================================================================ ===================
 
 Wiring:
@@ -103,6 +103,16 @@ Latches
   above it are mirror-symmetric too (the devices that xb drives on one side, those that yb drives on the
   other, the done inverter on the axis).
 
+Race arbiter
+  The arbiter is one group in the middle of rows 15 and 16, and its A half is the mirror image of its B
+  half about the centre of the block. The two NAND gates are innermost, so that ``na`` and ``nb`` are short
+  and alike, then the metastability filters, then the two NOR gates of the set-reset latch. The ``winb``
+  inverter lies on the axis. In the first cut each NAND gate stood beside its own comparator's done gate,
+  and the latch hung on ``na`` and ``nb`` (document Design failures, section Arbiter biased towards A on
+  the drawn pair). The wider group moved the latch axes from 28.7 to 30.8 um off the centre, and
+  ``done_a`` and ``done_b`` now run to the middle, which raised their wiring from 13.8 to 16.9 fF and
+  slowed ``pair_decide`` by about 2 %.
+
 A and B, inp and inn
   B is the mirror image of A about the centre of the block, devices and trunks alike. inp and inn have
   mirror-image trunks at the two sides of the input array, and take the nearer track in turn in the two rows.
@@ -133,13 +143,13 @@ Ports
 -----
 
 All ports are labelled on metal3 in the top cell, at the end of their trunk (x in um from the centre of the
-block; the block spans y = -1 to 279.8 um).
+block; the block spans y = -1 to 283.3 um).
 
 ======================================================== ====== ====================================
 Port                                                     Edge   x (um)
 ======================================================== ====== ====================================
 inp, inn                                                 top    -16.1, 16.1
-latch_a, latch_b                                         top    on the latch axes, -28.7, 28.7
+latch_a, latch_b                                         top    on the latch axes, -30.8, 30.8
 mod_a, ln_a, mod_b, ln_b                                 bottom mirror pairs about x = 0
 shift_a, shift_b                                         bottom
 half_a, half_b                                           bottom
@@ -167,26 +177,28 @@ latch x/y inverter outputs, done gate      ``xa_xlatch_xb``, ``xa_xlatch_yb``, `
 preamplifier outputs (comparator pp, pn)   ``xa_pp``, ``xa_pn``, ``xb_pp``, ``xb_pn``
 preamplifier tail                          ``xa_xpre_tail``
 latch second outputs                       ``da_n``, ``db_n``
-race arbiter                               ``xrace_na``, ``xrace_nb``, ``xrace_q``, ``xrace_qb``
+race arbiter                               ``xrace_na``, ``xrace_nb``, ``xrace_ga``, ``xrace_gb``,
+                                           ``xrace_q``, ``xrace_qb``
 done_a, done_b, da, db, winb               ports of ``cmp_pair``
 ========================================== =========================================
 
 Sign-off figures
 ----------------
 
-From ``signoff run signoff/cmp_pair.toml`` in the clean-clone run of ``.ci/run`` on commit dd3f9e0, with the
-trim DAC's steering switches at 1/0.5 um (SIGNOFF PASS: DRC, LVS, extraction, the ``pair_decide`` row at
-four corners and the planted fault):
+From ``signoff run -j 2 signoff/cmp_pair.toml`` on the tree of commit b81d743, with the revised race
+arbiter (SIGNOFF PASS: DRC, LVS, extraction, the ``pair_decide`` row at four corners and the planted
+fault). The clean-clone run of ``.ci/run`` on commit dd3f9e0, with the first cut of the arbiter, gave
+1.103, 2.246, 1.685 and 0.801 ns.
 
 ============================== ========= ========= ========= =========
 Figure                         tt        ss_cold   ss_hot    ff_hot
 ============================== ========= ========= ========= =========
-t_mod_ns (limit 2.5)           1.103     2.246     1.685     0.801
-threshold of A, mV             -1.37     -1.01     -1.05     -1.68
-bench CPU, s                   112       119       119       123
+t_mod_ns (limit 2.5)           1.125     2.285     1.716     0.818
+threshold of A, mV             -1.19     -0.88     -0.91     -1.46
+bench CPU, s                   105       117       100       107
 ============================== ========= ========= ========= =========
 
-``cmp_pair.area_um2`` = 65861, ``cmp_pair.wiring_fF`` = 3596 (capacitance only: the configuration keeps
+``cmp_pair.area_um2`` = 66677, ``cmp_pair.wiring_fF`` = 3622 (capacitance only: the configuration keeps
 parasitics = "c"). On the schematic, cmp_decide gave a moderate decision of 0.579 ns at tt and 1.161 ns at
 ss_cold in the clean-clone run of the first cut.
 
@@ -197,24 +209,25 @@ come through ``sky130_fd_sc_hd__clkbuf_4`` and ``da``, ``db``, ``winb`` drive ``
 bias currents come from the bias cell's schematic.
 
 Wiring on the nets that set the decision time (comparator A, fF, coupling included), summed from the
-extraction of commit dd3f9e0 (``signoff extract signoff/cmp_pair.toml cmp_pair``):
+extraction of commit b81d743 (``signoff extract signoff/cmp_pair.toml cmp_pair``):
 
 ======================================== =========
 Net                                      Wiring
 ======================================== =========
-x, y                                     11.2, 11.3
-xb, yb                                   10.7, 11.4
-p, q                                     8.2, 8.5
-done gate output (doneb), done_a         7.1, 13.8
-pp, pn                                   38.7, 40.2
+x, y                                     11.3, 11.3
+xb, yb                                   11.0, 11.3
+p, q                                     7.9, 8.1
+done gate output (doneb), done_a         7.4, 16.9
+pp, pn                                   39.3, 40.2
+race arbiter na, nb                      14.9, 14.7
 ======================================== =========
 
 Known limits
 ------------
 
 * The decision time is about twice the schematic's, with the wiring of the table above on every latch
-  node. The margin at ss_cold is 0.25 ns, the smallest.
-* A's threshold at the untrimmed code is -1.0 to -1.7 mV on the drawing. The trim DAC covers it, but it
+  node. The margin at ss_cold is 0.21 ns, the smallest.
+* A's threshold at the untrimmed code is -0.9 to -1.5 mV on the drawing. The trim DAC covers it, but it
   adds to the offset that calibration removes.
 * pp and pn carry 39 to 40 fF of wiring (the schematic's estimate was 10 fF): they reach the input array,
   the resistor row, the latch and the trim DAC's output switches.
