@@ -201,6 +201,25 @@ test or run that covers it, with its status in this project. A status names the 
        ``.options trtol=1`` in each deck). Every figure was the same to its printed digits, because
        their maximum steps (2 to 5 ps, 0.5 ns for race_threshold) set the time step. The other corners
        were not rerun. Closed at tt.
+   * - 25
+     - Runs of the calibrated converter on the drawn pair captured A in four races in which B's DONE led
+       by 15.6 to 20.9 ps, against the 5 to 10 ps that the schematic characterisation gave.
+     - medium
+     - The SR latch that held ``winb`` loaded the race nodes unequally and favoured the previous winner,
+       the 1.26 um against 0.84 um pull-down set a large bias for a slow race, and the drawn race nodes
+       carried 13.5 and 15.0 fF. Each NAND output now feeds a metastability filter with a NOR latch after
+       it, the pull-downs are 1.68 um and 1.74 um (A), and the arbiter is drawn as one mirror-symmetric
+       group. adc_levels counts a lead under the designed 10 ps window as a tie.
+     - race_window at every corner, row ``race_window`` (0 to 10 ps). On the extraction, in the session's
+       runs (``signoff sim signoff/sar_adc.toml race_window --corner CORNER``), B needs 2.0 to 3.1 ps.
+   * - 26
+     - cmp_release ran at ngspice's default trtol 7, whose 50 ps steps at a latch edge left the latch's
+       regeneration (85 ps at ss_cold) unresolved, so the kept thresholds at ss_cold were 2.6 to 5.6 mV off
+       and depended on where the time points fell.
+     - medium
+     - cmp_release runs with ``.options reltol=1e-4 trtol=1``. A copy with a breakpoint every 5 ps at each
+       latch edge agreed within 4 uV (Threshold after a release at another code, section Attempt 3).
+     - cmp_release at every corner, row ``release_code``.
 
 Status in the clean-clone run of ``.ci/run`` on commit 6962d72, with every comparator bench on the pair's
 extraction: the runs named for cases 1, 2, 5, 6, 7, 14, 15, 16, 17, 18, 19, 20, 21, 22 and 23 passed at every
@@ -212,3 +231,51 @@ pair's own sign-off run, which passed in the same run. Case 12 and the model par
 model. Case 24 was checked at tt outside CI. The crossings were run on commit e05bdd0 and again with ``make
 crossings`` on the cells of commit dd3f9e0, after the steering switches of case 23 changed, and every row was
 met there.
+
+Revision: switches sized to their nets
+--------------------------------------
+
+The revision that sized the bottom-plate switches to their nets, gave each side one sampling driver and
+lightened the VCM divider was reviewed in the same way, with no circuit simulated. Its three cases follow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 26 33
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - With pg = NAND(bit, refen) and ng = NOR(bit, refenb), the 2 um VSS gate passes its threshold 80 to
+       150 ps before the 16 um VREF gate at f0, so the two switches of a 228-unit net conduct together for
+       about 0.1 ns at ss_cold and ff_hot.
+     - medium
+     - ng = NOR3(bit, refenb, pgb) with pgb = NOT(pg), so the VSS switch waits for the VREF switch to open.
+       The NOR3's NMOS on ``bit`` is 1.68 um, because at tt a rising ``bit`` closed VREF 12 ps before VSS
+       opened with a smaller one. The dead time is judged at each switch's own threshold, found by a DC
+       sweep of its gate.
+     - sampler at every corner for the 228-unit and the 1-unit net, driven by the side's smp_driver with
+       the whole side, row ``switch_dead_time``. In the session's runs the least gap is 22.1 ps (ff_hot) to
+       56.3 ps (ss_cold), on the 1-unit net when ``bit`` rises.
+   * - R2
+     - A VCM divider of at most 10 uA puts about 22 kOhm behind VCM, so it would enter its 1 % band 1.3 us
+       (tt) to 1.9 us (ss_hot) after VREF rises, against the 0.6 us start-up row. An assist timed by the
+       controller's clock cannot act in bias_start.
+     - medium
+     - An assist string of the divider's ratio is switched onto VCM at start-up and released by the bias
+       cell itself once its VREF/R loop regulates, through an internal delay.
+     - bias_start at every corner on both ramps, row ``bias_start``: 0.140 to 0.210 us on the 0.1 us ramp in
+       the session's runs, with the assist released 0.28 to 0.60 us after the ramp starts. cmp_cal prints
+       VCM at the first top-plate opening (``vcm_error_mv``, -0.36 and -0.41 mV at tt for two seeds), and
+       adc_levels prints the largest distance of VCM from its settled level at every opening.
+   * - R3
+     - Shorting part of one shared divider changes its ratio, so the trim unit current is 14 % high at the
+       assist's release and still 3 to 6 % high when A's moderate search ends, moving A's calibrated
+       threshold by 0.7 to 1.1 mV.
+     - high
+     - The VREF/R loop takes its reference from its own divider of about 1 uA that nothing else touches,
+       and the assist shorts every VCM segment in proportion.
+     - cmp_cal prints the loop's reference at the first opening (``loop_ref_error_mv``, 0.43 and 0.44 mV
+       at tt for two seeds), and row ``cal_offset`` holds at every corner and seed.
