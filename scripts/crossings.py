@@ -22,9 +22,20 @@ CORNERS = {
 
 def run(cores):
     command = ["signoff", "sim", CONFIG, *BENCHES, "--corner", ",".join(CORNERS), "-j", str(cores), "--out", str(OUT.relative_to(ROOT))]
+    (OUT / "commit.txt").write_text(tree())
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / "sim.log").write_text(result.stdout + result.stderr)
     return command, result
+
+
+def tree():
+    """The commit that the run simulates, marked when the work tree differs from it."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    if head.returncode != 0:
+        raise SystemExit("git gives no commit for the crossings document")
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + (" with changes in the work tree" if changed else "")
 
 
 def values():
@@ -74,6 +85,8 @@ def document(command, result):
         "(scripts/crossings.py) with the command below, from the schematics of the bias and switch cells and",
         "the extraction of the drawn comparator pair. The converter's own benches (cmp_cal, adc_levels,",
         "adc_sine, adc_power) are not run at the crossings.",
+        "",
+        f"The run simulated the tree of commit {(OUT / 'commit.txt').read_text().strip()}.",
         "",
         "::",
         "",
