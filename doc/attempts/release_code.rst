@@ -91,3 +91,28 @@ without them                   not run 0.1018  not run not run
 cmp_release now carries ``.options reltol=1e-4 trtol=1``. With the capacitors, cmp_decide, trim_step,
 race_threshold and cmp_noise at tt on the schematic met their rows (moderate decision 0.581 ns, low-noise
 noise 0.216 mV, trim figures unchanged).
+
+The capacitors are drawn in the pair (document Comparator pair layout), and the pair keeps its sign-off.
+On the extraction, ``signoff sim signoff/sar_adc.toml cmp_release --corner CORNER`` on the tree of commit
+8674340 gave:
+
+====================== ======= ======= ======= =======
+Figure (mV)            tt      ss_cold ss_hot  ff_hot
+====================== ======= ======= ======= =======
+code_move_zero         0.0249  -0.0068 -0.0062 0.0684
+release_difference_mv  0.0021  0.1666  0.0032  0.0784
+====================== ======= ======= ======= =======
+
+The same bench at ss_cold on the extraction without the capacitors gave 0.1633 mV, with a plate move of
+0.1363 mV. The capacitors remove the plate move, but at ss_cold on the extraction the thresholds kept after
+the two releases still differ by 0.17 mV with the plates not moving, and that difference is there with or
+without them. Its cause was not found.
+
+Status
+------
+
+Three attempts are recorded, and the capacitors of attempt 3 are kept because they remove the plate move
+that the row was written against. The row stays pending with its best figure, 0.167 mV at ss_cold on the
+extraction. The next step is the difference between the first and the second release at ss_cold on the
+extraction, which the plates do not carry.
+
