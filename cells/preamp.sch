@@ -32,13 +32,6 @@ C {devices/lab_pin.sym} 220 -330 0 1 {name=l5 lab=outp}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l6 lab=inn}
 C {devices/lab_pin.sym} 220 -270 0 1 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 -300 0 1 {name=l8 lab=VSS}
-T {c1, c2: cross-coupled mim, 2.3 um square, about the drain-gate overlap of one input device, so a trim move while the plates float does not shift them} -40 -640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -580 0 0 {name=C1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 0 -610 0 1 {name=l101 lab=inp}
-C {devices/lab_pin.sym} 0 -550 0 1 {name=l102 lab=outp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -580 0 0 {name=C2 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 200 -610 0 1 {name=l103 lab=inn}
-C {devices/lab_pin.sym} 200 -550 0 1 {name=l104 lab=outn}
 C {sky130_fd_pr/res_high_po.sym} 420 -380 0 0 {name=R1 W=0.69 L=87 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 420 -410 0 1 {name=l9 lab=VDD}
 C {devices/lab_pin.sym} 420 -350 0 1 {name=l10 lab=outp}

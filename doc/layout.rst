@@ -120,50 +120,6 @@ A and B, inp and inn
   neighbours. The guard trunks hold the coupling of every latch net to an input under 0.2 fF (A's held
   decision node ``qbn`` 0.15 fF, ``done_a`` 0.19 fF, against 0.76 and 1.25 fF without them).
 
-Neutralisation capacitors
--------------------------
-
-Each preamplifier has two ``cap_mim_m3_1`` of 2.3 x 2.3 um, C1 from inp to outp and C2 from inn to outn. The
-four caps of the pair are placed in one row over the middle of the block, just above the output tracks of the
-upper input row (capm from y = 234.8 to 237.1 um). The kit's rules keep unrelated metal3 1.34 um from a cap, and
-no trunk runs there between the trim bus trunks at x = -9.1 and 9.1 um, so a new trunk in that area will fail
-DRC. Each cap is turned a quarter turn, which puts the bottom plate's own via3 below the top plate.
-
-====== ========= ========= ============
-x (um) Cap       Top plate Bottom plate
-====== ========= ========= ============
--6     B's C1    inp       ``xb_pp``
--2     A's C1    inp       ``xa_pp``
-2      B's C2    inn       ``xb_pn``
-6      A's C2    inn       ``xa_pn``
-====== ========= ========= ============
-
-The bottom plate (metal3), with the larger capacitance to what lies below, is on the preamplifier output and
-reaches the output's track through a metal3 strap and a via2. The two top plates of each side share a metal4 bus
-that lands on the input's trunk through a via3 and crosses only the trim bus trunk of that side and the VSS guard.
-Mirror places hold one cap of A and one of B (A's C1 against B's C2), so inp and inn carry the same wiring.
-
-The block keeps its size. Against the extraction without the caps:
-
-====================================== ===================================================================
-Net                                    Added wiring (fF, coupling included)
-====================================== ===================================================================
-inp, inn                               2.90, 2.91
-inp to ``xa_pp``, ``xb_pp``            0.75, 0.81 (the plates' fringe, in parallel with the caps)
-inn to ``xa_pn``, ``xb_pn``            0.81, 0.75
-inp to ``xa_xtrim_busn``               0.10, and the same from inn to ``xb_xtrim_busn``
-pp, pn of A and B                      2.77 to 2.91
-====================================== ===================================================================
-
-With the caps, ``signoff run signoff/cmp_pair.toml`` gives ``cmp_pair.wiring_fF`` = 3608 and:
-
-============================== ========= ========= ========= =========
-Figure                         tt        ss_cold   ss_hot    ff_hot
-============================== ========= ========= ========= =========
-t_mod_ns (limit 2.5)           1.100     2.242     1.681     0.799
-threshold of A, mV             -1.41     -1.06     -1.09     -1.72
-============================== ========= ========= ========= =========
-
 Devices drawn in pieces
 -----------------------
 

@@ -166,7 +166,6 @@ proc res_piece {id l top bottom} {
 
 proc fmt {x} { return [format %.3f $x] }
 
-set mim_caps {}
 foreach path $devices {
     lassign $dev($path) model nets params
     set short [join [lrange [split $path /] end-1 end] /]
@@ -189,9 +188,6 @@ foreach path $devices {
             if {$i % 2} { res_piece $id [fmt [expr {double($l) / $k}]] $lower $upper } else { res_piece $id [fmt [expr {double($l) / $k}]] $upper $lower }
             lappend list $id
         }
-    } elseif {[string match *cap_mim* $model]} {
-        set mim_cell($path) [list $model [list w [number [dict get $params w]] l [number [dict get $params l]]]]
-        lappend mim_caps $path
     } else {
         lassign $nets d g s b
         set w [number [dict get $params w]]
@@ -263,7 +259,7 @@ proc device_cell {type params} {
     set count [dict size $made]
     box values [expr {$count * 4000}] -200000 [expr {$count * 4000}] -200000
     set extra [list guard 0]
-    if {[string match *fet* $type]} { lappend extra topc 0 botc 1 }
+    if {![string match *res* $type]} { lappend extra topc 0 botc 1 }
     magic::gencell sky130::$type scratch$count {*}$params {*}$extra
     set cell [instance list celldef scratch$count]
     # the generator's metal1, read back from the cell written to disk
@@ -328,9 +324,6 @@ proc find_root {arrayname i} {
     while {$parent($i) != $i} { set i $parent($i) }
     return $i
 }
-
-# the caps' cells, made while the scratch cell is loaded
-foreach path $mim_caps { device_cell {*}$mim_cell($path) }
 
 # terminals of a piece relative to its cell's origin:
 #   pins: list of {side x y net}, side "top" (reaches the channel above) or "bottom"
@@ -1185,69 +1178,6 @@ foreach guard $guards {
         incr joined
     }
     if {$joined == 0} { error "the guard at x [expr {$x / 200.0}] crosses no VSS track" }
-}
-
-# neutralisation caps: one row over the middle of the block, above the output tracks of the upper input row,
-# inp caps left of the centre and inn caps at the mirror places (each mirror pair holds one cap of A and one
-# of B, so inp and inn carry the same wiring). The bottom plate takes the output, the side with more
-# capacitance below it, and drops onto its track; the top plates of each side share one metal4 bus to their
-# input's trunk, which crosses only the trim bus trunk and the VSS guard.
-set mim_x {xb/xpre/XC1 -6.0 xa/xpre/XC1 -2.0 xb/xpre/XC2 2.0 xa/xpre/XC2 6.0}
-set c_out [expr {2 * $r_in + 3}]
-set plate_y [expr {$ch_y1($c_out) + [u 0.3]}]
-set bus_w [u 0.48]
-set mim_side {}
-foreach path $mim_caps {
-    lassign [lindex $dev($path) 1] top bottom
-    set w [dict get [lindex $mim_cell($path) 1] w]
-    if {![dict exists $mim_x $path]} { error "$path has no place" }
-    set x [u [dict get $mim_x $path]]
-    if {$top ni {inp inn} || ($top eq "inp") != ($x < 0)} { error "$path: top plate on $top at x [expr {$x / 200.0}]" }
-
-    # a quarter turn, so that the bottom plate's own via3 lies below the top plate
-    set info [device_cell {*}$mim_cell($path)]
-    box values 0 0 0 0
-    getcell [dict get $info cell] 90
-    regsub -all {[^A-Za-z0-9_]} $path _ name
-    identify $name
-    select cell $name
-    lassign [box values] bx0 by0 bx1 by1
-    move to [expr {$x - ($bx1 - $bx0) / 2}] $plate_y
-    select clear
-    set capm_top [expr {$plate_y + $by1 - $by0 - [u 0.2]}]
-    dict lappend mim_side $top $x [expr {$capm_top - [u $w] / 2}]
-
-    # bottom plate onto its track
-    set reach 0
-    foreach t $tracks($c_out) {
-        lassign $t tnet toffset twidth ta tb
-        if {$tnet eq $bottom && $x >= $ta + [u 0.2] && $x <= $tb - [u 0.2]} { set reach 1 }
-    }
-    if {!$reach} { error "$path: no track of $bottom below the cap" }
-    set ty $track_at($c_out,$bottom)
-    rect metal3 [expr {$x - [u 0.17]}] [expr {$ty - [u 0.2]}] [expr {$x + [u 0.17]}] [expr {$plate_y + [u 0.2]}]
-    rect via2 [expr {$x - [u 0.14]}] [expr {$ty - [u 0.14]}] [expr {$x + [u 0.14]}] [expr {$ty + [u 0.14]}]
-}
-
-# top plate buses
-dict for {net places} $mim_side {
-    set xt [lindex $trunk($net) 0]
-    set xs {}
-    set ys {}
-    foreach {x y} $places { lappend xs $x; lappend ys $y }
-    if {[llength [lsort -unique $ys]] != 1} { error "the caps of $net are not in one row" }
-    set y [lindex $ys 0]
-    lassign $trunk_y($net) t0 t1
-    if {$y < $t0 + [u 0.5] || $y > $t1 - [u 0.5]} { error "the bus of $net misses its trunk" }
-    if {$xt < 0} {
-        set x0 [expr {$xt - [u 0.24]}]
-        set x1 [tcl::mathfunc::max {*}$xs]
-    } else {
-        set x0 [tcl::mathfunc::min {*}$xs]
-        set x1 [expr {$xt + [u 0.24]}]
-    }
-    rect metal4 $x0 [expr {$y - $bus_w / 2}] $x1 [expr {$y + $bus_w / 2}]
-    rect via3 [expr {$xt - [u 0.16]}] [expr {$y - [u 0.16]}] [expr {$xt + [u 0.16]}] [expr {$y + [u 0.16]}]
 }
 
 # power: trunks at both sides, via2 onto every power track
