@@ -279,6 +279,20 @@ Power run stopped by the memory limit
    the machine's used memory peaked at 19.1 GB (``free``, sampled every 30 s by a loop started beside the
    run), and the power row was met with 0.4186 mW at tt.
 
+Release bench unresolved at trtol 7
+   cmp_release has no XSPICE device, so ngspice ran it at trtol 7 with steps of about 50 ps at each latch
+   edge, against a regeneration time constant of about 85 ps at ss_cold. The first step seeded the latch with
+   a false imbalance of several mV that depended on where the time points fell, and at ss_cold the kept
+   thresholds were 2.6 to 5.6 mV off. The bench now runs with ``.options reltol=1e-4 trtol=1``, which agreed
+   within 4 uV with a copy that forced a breakpoint every 5 ps at each edge (Threshold after a release at
+   another code, section Attempt 3).
+
+Neutralisation capacitors moved the calibrated offset
+   MIM capacitors from each preamplifier input to the opposite output removed the plates' move with the trim
+   code, but the clean-clone run of ``.ci/run`` on commit dac28a4 missed the calibrated offset at ss_cold
+   seed 2 (1.565 mV) and ss_hot seed 4 (1.289 mV). Without them the same seeds gave at most 1.032 and
+   0.782 mV. The capacitors were taken out, and the cause is open.
+
 CI over its time budget
    The clean-clone run of ``.ci/run`` on commit 6962d72 took 110 minutes against the 120 that a landing
    allows, and a later one with other runs on the machine took 126. The cost was in the bottom-plate

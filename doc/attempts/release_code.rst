@@ -92,9 +92,9 @@ cmp_release now carries ``.options reltol=1e-4 trtol=1``. With the capacitors, c
 race_threshold and cmp_noise at tt on the schematic met their rows (moderate decision 0.581 ns, low-noise
 noise 0.216 mV, trim figures unchanged).
 
-The capacitors are drawn in the pair (document Comparator pair layout), and the pair keeps its sign-off.
-On the extraction, ``signoff sim signoff/sar_adc.toml cmp_release --corner CORNER`` on the tree of commit
-8674340 gave:
+The capacitors were drawn in the pair (two per preamplifier, in one row over the middle of the block), and
+the pair kept its sign-off. On the extraction, ``signoff sim signoff/sar_adc.toml cmp_release --corner CORNER``
+on the tree of commit 8674340 gave:
 
 ====================== ======= ======= ======= =======
 Figure (mV)            tt      ss_cold ss_hot  ff_hot
@@ -104,15 +104,21 @@ release_difference_mv  0.0021  0.1666  0.0032  0.0784
 ====================== ======= ======= ======= =======
 
 The same bench at ss_cold on the extraction without the capacitors gave 0.1633 mV, with a plate move of
-0.1363 mV. The capacitors remove the plate move, but at ss_cold on the extraction the thresholds kept after
-the two releases still differ by 0.17 mV with the plates not moving, and that difference is there with or
-without them. Its cause was not found.
+0.1363 mV. The capacitors removed the plate move, but at ss_cold on the extraction the thresholds kept after
+the two releases still differed by 0.17 mV with the plates not moving, with or without them. Its cause was
+not found. After the arbiter change of the same session was merged, the bench gave 0.3241 mV at ss_cold and
+0.0986 mV at ff_hot with the capacitors.
+
+In the clean-clone run of ``.ci/run`` on commit dac28a4, with the capacitors and the new arbiter, the
+calibrated offset missed its 1.2 mV at ss_cold seed 2 (1.565 mV, A moderate kept code 19) and ss_hot seed 4
+(1.289 mV). cmp_cal on the same cells without the capacitors (commit 6e4d9ef) gave at most 1.032 mV at
+ss_cold seeds 1 and 2 and 0.782 mV at ss_hot seeds 1 to 4. The capacitors were taken out again, and the
+pair is drawn as before.
 
 Status
 ------
 
-Three attempts are recorded, and the capacitors of attempt 3 are kept because they remove the plate move
-that the row was written against. The row stays pending with its best figure, 0.167 mV at ss_cold on the
-extraction. The next step is the difference between the first and the second release at ss_cold on the
-extraction, which the plates do not carry.
-
+Three attempts are recorded, and none is kept. The row stays pending with the figure of the unchanged
+circuit in the clean-clone run. Two things are open before a neutralisation can be kept: the difference
+between the first and the second release at ss_cold on the extraction, which the plates do not carry, and
+why the capacitors moved the calibrated offset of two seeds by up to 0.5 mV.
