@@ -221,16 +221,15 @@ test or run that covers it, with its status in this project. A status names the 
        latch edge agreed within 4 uV (Threshold after a release at another code, section Attempt 3).
      - cmp_release at every corner, row ``release_code``.
 
-Status in the clean-clone run of ``.ci/run`` on commit 6962d72, with every comparator bench on the pair's
-extraction: the runs named for cases 1, 2, 5, 6, 7, 14, 15, 16, 17, 18, 19, 20, 21, 22 and 23 passed at every
-corner, and the controller testbench cases for 1, 4, 10 and 13 passed. Every row figure of that run that the
-results table shows is the same as in the run on commit dd3f9e0, except the power, which CI measured for the
-first time (0.4186 mW). For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its
-0.1 mV (0.174 mV at tt, 0.232 mV at ff_hot). The power of cases 8, 11 and 17 is met. Case 9 is closed by the
-pair's own sign-off run, which passed in the same run. Case 12 and the model parts of 7 and 13 wait for the
-model. Case 24 was checked at tt outside CI. The crossings were run on commit e05bdd0 and again with ``make
-crossings`` on the cells of commit dd3f9e0, after the steering switches of case 23 changed, and every row was
-met there.
+Status in the clean-clone run of ``.ci/run`` on commit 35d76ac, with every comparator bench on the pair's
+extraction and the sized switches, the sampling drivers and the new bias cell from their schematics: the runs
+named for cases 1, 2, 5, 6, 7, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23 and 25 passed at every corner, and the
+controller testbench cases for 1, 4, 10 and 13 passed. For case 3, cmp_cal met the calibrated offset at every
+seed and cmp_release missed its 0.1 mV at every corner, 0.110 to 0.311 mV (README, results table). The power of cases 8,
+11 and 17 is met. Case 9 is closed by the pair's own sign-off run, which passed in the same run. Case 12 and
+the model parts of 7 and 13 wait for the model. Case 24 was checked at tt outside CI, and case 26 is covered
+by cmp_release's own options. The crossings were rerun with ``make crossings`` on commit 6e4d9ef, whose cells
+are those of commit 35d76ac, and every row was met there.
 
 Revision: switches sized to their nets
 --------------------------------------

@@ -23,56 +23,65 @@ with a 5-bit current trim DAC.
 
 The comparator pair (both comparators, their trim DACs and the race arbiter) is drawn in Magic
 by a Tcl script (described in the document Comparator pair layout), DRC-clean and LVS-matched, and every comparator
-bench runs on its extracted netlist (capacitance only). The bias, switch and array cells are still simulated
-from their schematics. signoff labels a row "on the schematic" while any of its cells is a schematic, so the
-comparator, calibration and converter rows below say so although the pair in them is extracted.
+bench runs on its extracted netlist (capacitance only). The bias, switch, sampling-driver and array cells are
+still simulated from their schematics. signoff labels a row "on the schematic" while any of its cells is a
+schematic, so the comparator, calibration and converter rows below say so although the pair in them is extracted.
 
 ![The drawn comparator pair](doc/img/cmp_pair.png)
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 6962d72, with an empty HOME and
-nothing else on the machine. That run took 110 minutes of wall time on 8 cores, with seven sign-off runs at
-once, and its benches printed 749 CPU-minutes (cmp_cal 473, adc_levels 109, adc_sine 61, race_threshold
-41). The pair's sign-off gave `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the only rows that
-failed are those in `signoff/pending`, the release row and the two rows that wait for the model. Each CI
-run prints its own table (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and
-parts that are not met or not built yet with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 35d76ac, with an empty HOME and
+nothing else started on the machine. That run took 55.8 minutes of wall time on 8 cores, with eight
+sign-off runs at once, and its benches printed 406 CPU-minutes (cmp_cal 198, adc_levels 58, race_threshold 34, adc_sine 32, cmp_release 25, race_window 14). The largest single run
+was adc_power's gate netlist at 5.1 GB; a calibration run held at most
+1.67 GB, an adc_levels run 1.42 GB and an adc_sine part
+1.26 GB, and the machine's used memory peaked at 15.6 GB (`free`, sampled every
+30 s beside the run). The pair's sign-off gave `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the
+only rows that failed are those in `signoff/pending`, the release row and the two rows that wait for the
+model. Each CI run prints its own table (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists
+the rows and parts that are not met or not built yet with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
 | Conversion error, five levels | ≤ 2 LSB | 0 | 0 | 0 | 0 | adc_levels |
-| Captured race winner not the first DONE | 0 | 0 | 0 | 0 | 0 | adc_levels |
-| Error against a fitted sine, 16 conversions at 7/16 of the rate, -0.5 dBFS | ≤ 2 LSB | 0.344 | | | | adc_sine |
-| Races won by A / by B | ≥ 1 each | 4 / 2 | 4 / 2 | 5 / 2 | 4 / 2 | adc_levels |
+| Captured race winner not the first DONE (ties within 10 ps go to A) | 0 | 0 | 0 | 0 | 0 | adc_levels |
+| Error against a fitted sine, 16 conversions at 7/16 of the rate, -0.5 dBFS | ≤ 2 LSB | 0.469 |  |  |  | adc_sine |
+| Races won by A / by B | ≥ 1 each | 5 / 2 | 4 / 2 | 5 / 2 | 5 / 2 | adc_levels |
 | Latch clock B edges after the race | 0 | 0 | 0 | 0 | 0 | adc_levels |
+| VCM at every top-plate opening, from its settled level (project row) | ≤ 2 mV | 0.275 | 0.865 | 0.350 | 0.645 | adc_levels |
 | Calibration length | ≤ 64 clocks | 61.7 | 61.7 | 61.7 | 61.7 | cmp_cal |
-| Calibrated offset, worst state and seed | ≤ 1.2 mV | 0.689 | 1.032 | 1.032 | 0.770 | cmp_cal |
-| Spacing between the comparators, worst seeds | 14 to 23 mV | 15.98 to 17.30 | 16.77 to 18.60 | 16.76 to 18.18 | 15.25 to 16.96 | cmp_cal |
-| Offset before trim, worst state and seed | reported | 7.69 | 6.02 | 6.02 | 8.21 | cmp_cal |
-| Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.162 | 0.268 / 0.137 | 0.230 / 0.189 | 0.212 / 0.176 | race_threshold |
-| Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.170 | 0.148 | 0.179 | 0.202 | cmp_noise |
-| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.103 | 2.246 | 1.685 | 0.801 | cmp_decide |
-| Held decision after the latch clock falls | ≥ 0.3 ns | 18.67 | 19.19 | 19.07 | 18.42 | strongarm_hold |
-| Half-step ratio of the search cell | 0.45 to 0.55 | 0.503 | 0.503 | 0.503 | 0.502 | trim_step |
-| Trim range either side of mid code | ≥ 18.6 mV | 21.11 | 22.12 | 20.70 | 20.73 | trim_step |
-| Threshold after a release at code 0 (project row, pending) | ≤ 0.1 mV | **0.174** | **0.163** | 0.003 | **0.232** | cmp_release |
-| Bias start-up, 0.1 µs ramp | ≤ 0.6 µs | 0.358 | 0.494 | 0.512 | 0.271 | bias_start |
-| VREF/R loop phase margin | ≥ 60° | 83.4 | 85.9 | 84.5 | 80.3 | bias_loop |
-| Sampler time constant, worst / spread | ≤ 3 / ≤ 0.3 ns | 0.219 / 0.103 | 0.372 / 0.233 | 0.309 / 0.160 | 0.180 / 0.082 | sampler |
+| Calibrated offset, worst state and seed | ≤ 1.2 mV | 0.629 | 1.101 | 0.782 | 0.660 | cmp_cal |
+| Spacing between the comparators, worst seeds | 14 to 23 mV | 15.91 to 17.12 | 15.90 to 18.20 | 15.34 to 17.59 | 14.97 to 16.75 | cmp_cal |
+| Offset before trim, worst state and seed | reported | 7.31 | 6.66 | 6.34 | 7.26 | cmp_cal |
+| Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.162 | 0.270 / 0.132 | 0.230 / 0.189 | 0.209 / 0.178 | race_threshold |
+| Lead of B's DONE that the arbiter needs to capture B (project row) | 0 to 10 ps | 2.04 | 2.53 | 3.04 | 1.94 | race_window |
+| Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.169 | 0.147 | 0.178 | 0.201 | cmp_noise |
+| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.125 | 2.285 | 1.716 | 0.818 | cmp_decide |
+| Held decision after the latch clock falls | ≥ 0.3 ns | 18.67 | 19.20 | 19.08 | 18.43 | strongarm_hold |
+| Half-step ratio of the search cell | 0.45 to 0.55 | 0.502 | 0.503 | 0.503 | 0.502 | trim_step |
+| Trim range either side of mid code | ≥ 18.6 mV | 21.11 | 22.13 | 20.70 | 20.74 | trim_step |
+| Threshold after a release at code 0 (project row, pending) | ≤ 0.1 mV | **0.110** | **0.311** | **0.131** | **0.224** | cmp_release |
+| Bias start-up, 0.1 µs ramp | ≤ 0.6 µs | 0.154 | 0.209 | 0.194 | 0.140 | bias_start |
+| VREF/R loop phase margin | ≥ 60° | 83.5 | 86.0 | 84.6 | 80.4 | bias_loop |
+| Sampler time constant, worst of the 228-unit and 1-unit nets / spread | ≤ 3 / ≤ 0.3 ns | 0.239 / 0.124 | 0.382 / 0.244 | 0.325 / 0.177 | 0.205 / 0.108 | sampler |
+| Reference switch time constant, worst net | ≤ 3 ns | 0.949 | 1.748 | 1.278 | 0.600 | sampler |
+| Least dead time between a net's switches, own thresholds and line skew | ≥ 0 ps | 35.4 | 56.3 | 48.8 | 22.1 | sampler |
 | Top-plate switch at 0.9 V | ≤ 1.5 kΩ | 0.362 | 0.933 | 0.644 | 0.243 | tgate_r |
-| Controller bench failures, unknown outputs | 0 | 0, 0 | | | | ctrl_sim |
-| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.19 / 0.16 | | | | ctrl_flow |
-| Controller routing violations | 0 | 0 | | | | ctrl_flow |
-| Total power, 2 MS/s | ≤ 0.6 mW | 0.419 | | | | adc_power |
+| Controller bench failures, unknown outputs | 0 | 0, 0 |  |  |  | ctrl_sim |
+| Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.19 / 0.16 |  |  |  | ctrl_flow |
+| Controller routing violations | 0 | 0 |  |  |  | ctrl_flow |
+| Total power, 2 MS/s | ≤ 0.6 mW | 0.328 |  |  |  | adc_power |
 
 Empty cells are rows that the specification holds at the typical corner alone. Figures in bold are
 missed. The pair's own sign-off (`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no
-violation, LVS, and the pair's moderate decision of 1.103 ns at tt and 2.246 ns at ss_cold (2.5 ns
-allowed). The power is 0.2312 mW from the analog supply, 0.0761 mW from the reference, 0.1107 mW for the
-controller's gate netlist and 0.0007 mW of decision drive. adc_power runs the core with the controller's RTL
-and then the gate netlist alone, replaying the core's decisions (document Design failures, section Power run
-stopped by the memory limit). SNDR and the model's agreement wait for the model. The crossings of the
-specification's ranges that the four corners leave out are in the document Crossings. They were rerun with
-`make crossings` on the cells of commit dd3f9e0, after the steering switches changed, and every row was met.
+violation, LVS, and the pair's moderate decision within its 2.5 ns at every corner. The power is
+0.1883 mW from the analog supply, 0.0281 mW from the reference,
+0.1107 mW for the controller's gate netlist and 0.0008 mW of decision
+drive. The bottom-plate switch drivers share the analog supply, and the bench does not separate them.
+adc_power runs the core with the controller's RTL and then the gate netlist alone, replaying the core's
+decisions (document Design failures, section Power run stopped by the memory limit). SNDR and the model's
+agreement wait for the model. The crossings of the specification's ranges that the four corners leave out are
+in the document Crossings. They were rerun with `make crossings` on commit 6e4d9ef, whose cells are those of
+this run, and every row was met.
 
 ## Tools
 
