@@ -24,6 +24,7 @@ from sustrim.netlist import inner, is_flat  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIXTURE = ROOT / "benches/comparator_fixture.inc"
 GAMMA = 1.5
 CODES = (16, 0, 15, 31)
 NEWTON_STEPS = 4
@@ -35,31 +36,16 @@ DECK = """low-noise comparator noise estimate
 .include {header}
 .include {netlist}
 .include {sc_hd}
+.param source_ohm=1m common_ohm=1g
+.include {fixture}
 
-vdd vdd 0 {{vdd}}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref 10
-xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
-cvcm vcm 0 2p
-
-* floating top plates: the array's 5.5 pf on each side, held about 0.9 v through 1 gohm
-vcm cm 0 0.9
-rcmp inp cm 1g
-rcmn inn cm 1g
-vd inp inn dc 0 ac 1
-cdp inp 0 5.5p
-cdn inn 0 5.5p
+* floating top plates held about 0.9 v through 1 gohm, so that the kt/c band of the 5.5 pf lies below the
+* noise integral's 1 khz start; 1 mohm in series stands for no resistor, as ngspice would turn zero into 1e-12 ohm
+vd sp sn dc 0 ac 1
 
 {controls}
-vclk clk_source 0 pulse({clock})
-xbuf clk_source 0 0 vdd vdd clk_a sky130_fd_sc_hd__clkbuf_4
-
-vsl pair_vss 0 0
-xp inp inn clk_a 0 mod_a ln_a 0 0 shift_a 0 half 0
-+ code4 code3 code2 code1 code0 vdd 0 0 0 0
-+ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd pair_vss cmp_pair
-xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
-xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
+vclk_a clk_a_source 0 pulse({clock})
+vclk_b clk_b_source 0 dc 0
 
 .control
 set num_threads=1
@@ -71,14 +57,19 @@ set wr_vecnames
 """
 
 NETS = {"pp": "xa.pp", "pn": "xa.pn", "tail": "xa.xpre.tail", "p": "xa.xlatch.p", "q": "xa.xlatch.q"}
-CONTROLS = ["mod_a", "ln_a", "shift_a", "half", "code4", "code3", "code2", "code1", "code0"]
+CONTROLS = ["mod_a", "ln_a", "shift_a", "half_a", "code_a4", "code_a3", "code_a2", "code_a1", "code_a0"]
+
+# b off, its trim at the centre code
+IDLE = dict(mod_b=0, ln_b=0, shift_b=0, half_b=0, code_b4=1, code_b3=0, code_b2=0, code_b1=0, code_b0=0)
 
 
-def control_sources():
+def control_sources(vdd):
     lines = []
     for name in CONTROLS:
         lines.append(f"v{name} {name}_source 0 dc 0")
         lines.append(f"r{name} {name}_source {name} 1k")
+    for name, level in IDLE.items():
+        lines.append(f"v{name} {name} 0 dc {level * vdd}")
     return "\n".join(lines)
 
 
@@ -86,7 +77,7 @@ def runs(vdd, nets):
     lines = [f"alter vln_a dc = {vdd}"]
     for code in CODES:
         for bit in range(5):
-            lines.append(f"alter vcode{bit} dc = {((code >> bit) & 1) * vdd}")
+            lines.append(f"alter vcode_a{bit} dc = {((code >> bit) & 1) * vdd}")
         name = f"code{code}"
         lines += ["setplot const", f"let {name}_th = 0", f"let {name}_out = 0", f"let {name}_gain = 0"]
         for _ in range(NEWTON_STEPS):
@@ -103,8 +94,8 @@ def runs(vdd, nets):
                       f"let code{code}_below = code{code}_th - {STEP}"]
             for side in ("above", "below"):
                 lines += [f"alter vd dc = $&code{code}_{side}", "tran 2p 3n",
-                          f"wrdata latch_{side}.dat v(clk_a) v({nets['p']}) v({nets['q']}) v({nets['pp']}) "
-                          f"v({nets['pn']}) i(vsl)"]
+                          f"wrdata latch_{side}.dat v(latch_a) v({nets['p']}) v({nets['q']}) v({nets['pp']}) "
+                          f"v({nets['pn']}) i(vpair_ground)"]
     return "\n".join(lines)
 
 
@@ -125,14 +116,14 @@ def latch_window(run, vdd, nets):
     parts = {}
     for side in ("above", "below"):
         waves = Waves.read(run / f"latch_{side}.dat")
-        edge = crossing_after(waves, "v(clk_a)", vdd / 2, 0.0)
+        edge = crossing_after(waves, "v(latch_a)", vdd / 2, 0.0)
         p, q, pp, pn = (f"v({nets[name]})" for name in ("p", "q", "pp", "pn"))
         common = [(first + second) / 2 for first, second in zip(waves[p], waves[q])]
         waves.columns["common"] = common
         end = crossing_after(waves, "common", vdd / 2, edge, rising=False)
         swing = vdd - waves.at("common", end)
-        steady = waves.at("i(vsl)", edge - 0.2e-9)
-        waves.columns["latch"] = [current - steady for current in waves["i(vsl)"]]
+        steady = waves.at("i(vpair_ground)", edge - 0.2e-9)
+        waves.columns["latch"] = [current - steady for current in waves["i(vpair_ground)"]]
         removed = abs(charge(waves.time, waves["latch"], edge - 0.2e-9, end)) / 2
         drain = waves.at(q, end) - waves.at(p, end)
         latch_input = waves.at(pp, edge) - waves.at(pn, edge)
@@ -151,8 +142,8 @@ def main():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     flat = is_flat(netlist.read_text())
     nets = {name: inner("xp", path, flat) for name, path in NETS.items()}
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, sc_hd=STANDARD_CELLS,
-                       controls=control_sources(), clock=CLOCK.format(vdd=vdd), runs=runs(vdd, nets))
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, sc_hd=STANDARD_CELLS, fixture=FIXTURE,
+                       controls=control_sources(vdd), clock=CLOCK.format(vdd=vdd), runs=runs(vdd, nets))
     (run / "cmp_noise.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "cmp_noise.sp"], cwd=run, capture_output=True, text=True)
     (run / "cmp_noise.log").write_text(result.stdout + result.stderr)

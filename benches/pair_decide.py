@@ -2,9 +2,9 @@
 # Moderate-mode decision of comparator a in the drawn pair: from its latch clock to its held output, 25 uV
 # beyond its threshold, which a bisection finds first (as benches/cmp_decide.py does for the schematic).
 # The pair is the extracted netlist that signoff gives ($SIGNOFF_NETLIST, cell cmp_pair, flat, so that an inner
-# node x1/n of the schematic is x1_n there); it is loaded as in the converter: the top plates are 5.5 pF each
-# behind a floating source of 1 kOhm, the latch clocks come through kit clkbuf_4 cells, and the outputs drive
-# kit buf_1 cells. Bias currents come from the bias cell's schematic netlist (build/xschem/bias.spice).
+# node x1/n of the schematic is x1_n there); it is loaded as in the converter by the comparator fixture
+# (benches/comparator_fixture.inc), with a floating source of 1 kOhm on the top plates. Bias currents come from
+# the bias cell's schematic netlist (build/xschem/bias.spice).
 import os
 import re
 import resource
@@ -16,19 +16,19 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import bisection_control, decision_delay, level_at, printed_value, worst  # noqa: E402
+from sustrim.netlist import PAIR_CONTROLS, control_sources  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 BIAS = ROOT / "build/xschem/bias.spice"
+FIXTURE = ROOT / "benches/comparator_fixture.inc"
 OVERDRIVE = 25e-6
 SEARCH = (-0.02, 0.02, 18)
 TRIAL = "tran 5p 4n"
 FINAL = "tran 5p 7n"
 CLOCK = "0 {vdd} 1e-9 1e-10 1e-10 1.78e-8 3.57e-8"
 
-CONTROLS = ["mod_a", "ln_a", "mod_b", "ln_b", "shift_a", "shift_b", "half_a", "half_b",
-            "code_a4", "code_a3", "code_a2", "code_a1", "code_a0", "code_b4", "code_b3", "code_b2", "code_b1",
-            "code_b0"]
+CONTROLS = PAIR_CONTROLS
 
 # a at the untrimmed centre, b as in the race: both in moderate mode and both clocked
 STATE = dict(mod_a=1, mod_b=1, shift_b=1, half_a=1, half_b=1, code_a4=1, code_b4=1)
@@ -47,39 +47,16 @@ DECK = """decision time of comparator a in the drawn pair after its threshold is
 .include {netlist}
 .include {sc_hd}
 .include {bias}
+.param source_ohm=1k common_ohm=1meg
+.include {fixture}
 
-vdd vdd 0 {{vdd}}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref 10
-xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
-cvcm vcm 0 2p
-
-* top plates: a floating differential source about 0.9 v behind 1 kohm, with the array's 5.5 pf on each side
-vcm cm 0 0.9
-rcmp sp cm 1meg
-rcmn sn cm 1meg
+* a floating differential source about 0.9 v behind 1 kohm
 vd sp sn dc 0
-rsp sp inp 1k
-rsn sn inn 1k
-cdp inp 0 5.5p
-cdn inn 0 5.5p
 
 {controls}
 
-* latch clocks through kit clock buffers
 vclk_a clk_a_source 0 pulse({clock})
 vclk_b clk_b_source 0 pulse({clock})
-xbuf_a clk_a_source 0 0 vdd vdd latch_a sky130_fd_sc_hd__clkbuf_4
-xbuf_b clk_b_source 0 0 vdd vdd latch_b sky130_fd_sc_hd__clkbuf_4
-
-xp inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
-+ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
-+ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
-
-* the controller's input buffers as loads
-xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
-xldb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
-xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
@@ -96,14 +73,6 @@ def bias_subcircuit():
     text = BIAS.read_text()
     text = re.sub(r"(?m)^\*\*\.(subckt|ends)", r".\1", text)
     return re.sub(r"(?m)^\.end\s*$", "", text)
-
-
-def control_sources(vdd):
-    lines = []
-    for name in CONTROLS:
-        lines.append(f"v{name} {name}_source 0 dc {STATE.get(name, 0) * vdd}")
-        lines.append(f"r{name} {name}_source {name} 1k")
-    return "\n".join(lines)
 
 
 def runs(node_x, node_y):
@@ -136,7 +105,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     (run / "bias.spice").write_text(bias_subcircuit())
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], sc_hd=STANDARD_CELLS,
-                       bias=run / "bias.spice", controls=control_sources(vdd), clock=CLOCK.format(vdd=vdd),
+                       bias=run / "bias.spice", fixture=FIXTURE, controls=control_sources(CONTROLS, lambda name: STATE.get(name, 0) * vdd), clock=CLOCK.format(vdd=vdd),
                        runs=runs(*latch_nodes(os.environ["SIGNOFF_NETLIST"])))
     (run / "pair_decide.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "pair_decide.sp"], cwd=run, capture_output=True, text=True)

@@ -15,6 +15,7 @@ from sustrim.sequence import (CODE_CONTROLS, LATCH_CONTROLS, MODE_CONTROLS, PERI
 from sustrim.threshold import change_in_lsb  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIXTURE = ROOT / "benches/comparator_fixture.inc"
 
 # calibrated codes that differ in every bit, so that A's trim switches all move at f4 and f10
 TA_MOD, TA_LN, TB_MOD = 15, 16, 16
@@ -32,36 +33,16 @@ DECK = """race_threshold: thresholds of both comparators in the first race after
 .include {header}
 .include {netlist}
 .include {sc_hd}
+.param source_ohm=1k common_ohm=1meg
+.include {fixture}
 
-vdd vdd 0 {{vdd}}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref 10
-xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
-cvcm vcm 0 2p
-
-* top plates: a floating differential source about 0.9 v behind 1 kohm, with the array's 5.5 pf on each side;
-* voff holds the steady threshold while vd searches around it
-vcm cm 0 0.9
-rcmp sp cm 1meg
-rcmn sn cm 1meg
+* a floating differential source about 0.9 v behind 1 kohm, in two parts: voff holds the steady threshold
+* while vd searches around it
 vd sp mid dc 0
 voff mid sn dc 0
-rsp sp inp 1k
-rsn sn inn 1k
-cdp inp 0 5.5p
-cdn inn 0 5.5p
 
-* controls through the core's own buffers
+* controls through the core's own buffers, latch clocks into the fixture's
 {controls}
-
-xp inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
-+ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
-+ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
-
-* the controller's input buffers as loads
-xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
-xldb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
-xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
@@ -77,11 +58,12 @@ save {saved}
 def control_sources(vdd):
     steps, measured = conversion(TA_MOD, TA_LN, TB_MOD)
     lines = []
-    for name in MODE_CONTROLS + CODE_CONTROLS + LATCH_CONTROLS:
-        cell = "sky130_fd_sc_hd__clkbuf_4" if name in LATCH_CONTROLS else "sky130_fd_sc_hd__buf_1"
+    for name in MODE_CONTROLS + CODE_CONTROLS:
         lines += [f"v{name} {name}_source 0 {pwl(steps[name], vdd)}",
                   f"r{name} {name}_source {name}_drive 200",
-                  f"x{name} {name}_drive 0 0 vdd vdd {name} {cell}"]
+                  f"x{name} {name}_drive 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_1"]
+    for name, side in zip(LATCH_CONTROLS, "ab"):
+        lines.append(f"v{name} clk_{side}_source 0 {pwl(steps[name], vdd)}")
 
     # a source on a node of its own, whose corners hold the time step to 20 ps through the two measured
     # decisions: with the 0.5 ns step alone the latches at ss_cold regenerated from stale inputs and decided
@@ -129,7 +111,7 @@ def main():
     net = nets(is_flat(Path(os.environ["SIGNOFF_NETLIST"]).read_text()))
     saved = " ".join(net.values()) + "\n+ mod_a ln_a mod_b latch_a latch_b"
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       sc_hd=STANDARD_CELLS, controls=controls, saved=saved, runs=runs(measured, net))
+                       sc_hd=STANDARD_CELLS, fixture=FIXTURE, controls=controls, saved=saved, runs=runs(measured, net))
     (run / "race_threshold.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "race_threshold.sp"], cwd=run, capture_output=True, text=True)
     (run / "race_threshold.log").write_text(result.stdout + result.stderr)

@@ -9,11 +9,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import bisection_control, level_at, printed_value  # noqa: E402
+from sustrim.netlist import PAIR_CONTROLS, control_sources  # noqa: E402
 from sustrim.sequence import pwl  # noqa: E402
 from sustrim.race import captured, done_lead, window  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIXTURE = ROOT / "benches/comparator_fixture.inc"
 
 # the input difference sets each comparator's overdrive against its own shifted threshold (A's about +9 mV,
 # B's about -10 mV), so it moves the two decisions against each other; the search runs from where A leads by
@@ -36,9 +38,7 @@ STOP = RACE + 8.0e-9
 TRIAL = f"tran 5p {STOP:.6g} 0 50p"
 FINE = 5e-12
 
-CONTROLS = ["mod_a", "ln_a", "mod_b", "ln_b", "shift_a", "shift_b", "half_a", "half_b",
-            "code_a4", "code_a3", "code_a2", "code_a1", "code_a0", "code_b4", "code_b3", "code_b2", "code_b1",
-            "code_b0"]
+CONTROLS = PAIR_CONTROLS
 
 # both comparators in moderate mode at the untrimmed centre with their fixed branches, as in a race
 STATE = dict(mod_a=1, mod_b=1, shift_a=1, shift_b=1, half_a=1, half_b=1, code_a4=1, code_b4=1)
@@ -47,45 +47,21 @@ DECK = """race_window: lead of one comparator's done that the race arbiter needs
 .include {header}
 .include {netlist}
 .include {sc_hd}
+.param source_ohm=1k common_ohm=1meg
+.include {fixture}
 
-vdd vdd 0 {{vdd}}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref 10
-xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
-cvcm vcm 0 2p
-
-* top plates: a floating differential source about 0.9 v behind 1 kohm, with the array's 5.5 pf on each side
-vcm cm 0 0.9
-rcmp sp cm 1meg
-rcmn sn cm 1meg
+* a floating differential source about 0.9 v behind 1 kohm
 vd sp sn dc 0
-rsp sp inp 1k
-rsn sn inn 1k
-cdp inp 0 5.5p
-cdn inn 0 5.5p
 
 {controls}
 
-* latch clocks through kit clock buffers, with the same race edge on both
+* latch clocks with the same race edge on both
 vclk_a clk_a_source 0 {clock_a}
 vclk_b clk_b_source 0 {clock_b}
-rclk_a clk_a_source clk_a_drive 200
-rclk_b clk_b_source clk_b_drive 200
-xbuf_a clk_a_drive 0 0 vdd vdd latch_a sky130_fd_sc_hd__clkbuf_4
-xbuf_b clk_b_drive 0 0 vdd vdd latch_b sky130_fd_sc_hd__clkbuf_4
 
 * time marks through the decisions
 vmarks marks 0 pulse({marks})
 rmarks marks 0 1meg
-
-xp inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
-+ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
-+ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
-
-* the controller's input buffers as loads
-xlda da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
-xldb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
-xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
 
 .control
 set num_threads=1
@@ -96,14 +72,6 @@ save latch_a done_a done_b winb da
 .endc
 .end
 """
-
-
-def control_sources(vdd):
-    lines = []
-    for name in CONTROLS:
-        lines.append(f"v{name} {name}_source 0 dc {STATE.get(name, 0) * vdd}")
-        lines.append(f"r{name} {name}_source {name} 1k")
-    return "\n".join(lines)
 
 
 def marks():
@@ -131,7 +99,7 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"], sc_hd=STANDARD_CELLS,
-                       controls=control_sources(vdd), clock_a=pwl(CLOCK_A + [(RACE, 1)], vdd, EDGE),
+                       fixture=FIXTURE, controls=control_sources(CONTROLS, lambda name: STATE.get(name, 0) * vdd), clock_a=pwl(CLOCK_A + [(RACE, 1)], vdd, EDGE),
                        clock_b=pwl(CLOCK_B + [(RACE, 1)], vdd, EDGE), marks=marks(), runs=runs(vdd))
     (run / "race_window.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "race_window.sp"], cwd=run, capture_output=True, text=True)

@@ -12,6 +12,7 @@ from sustrim.decision import hold_times, worst  # noqa: E402
 from sustrim.waves import Waves  # noqa: E402
 
 STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIXTURE = ROOT / "benches/comparator_fixture.inc"
 PERIOD = 35.7e-9
 CYCLES = 4
 COMMON = 0.9
@@ -20,33 +21,25 @@ SWING = 0.05
 # the input flips in the middle of every low phase, so each falling edge is followed by the opposite decision
 # at the next rising edge, and a large swing makes that decision as fast as it gets. Both comparators of the
 # pair run in moderate mode at mid code on the same latch clock, each latch behind its own preamplifier.
+STATE = dict(mod_a=1, ln_a=0, mod_b=1, ln_b=0, shift_a=0, shift_b=0, half_a=0, half_b=0, code_a4=1, code_a3=0,
+             code_a2=0, code_a1=0, code_a0=0, code_b4=1, code_b3=0, code_b2=0, code_b1=0, code_b0=0)
+
 DECK = """strongarm hold after the falling latch clock
 .include {header}
 .include {netlist}
 .include {sc_hd}
+.param source_ohm=300 common_ohm=1meg
+.include {fixture}
 
-vdd vdd 0 {{vdd}}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref 10
-xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
-cvcm vcm 0 2p
-vclk clk_source 0 pulse(0 {{vdd}} 2n 100p 100p {high:.4g} {period:.4g})
-xbuf clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4
+* each top plate driven single-ended about 0.9 v behind 300 ohm
+vp sp 0 pwl({positive})
+vn sn 0 pwl({negative})
 
-* top plates: 0.9 v common mode behind 300 ohm, with the array's 5.5 pf on each side
-vp p_source 0 pwl({positive})
-vn n_source 0 pwl({negative})
-rp p_source inp 300
-rn n_source inn 300
-cp inp 0 5.5p
-cn inn 0 5.5p
+{controls}
 
-xp inp inn clk clk vdd 0 vdd 0 0 0 0 0
-+ vdd 0 0 0 0 vdd 0 0 0 0
-+ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
-xla da 0 0 vdd vdd da_load sky130_fd_sc_hd__buf_1
-xlb db 0 0 vdd vdd db_load sky130_fd_sc_hd__buf_1
-xlw winb 0 0 vdd vdd winb_load sky130_fd_sc_hd__buf_1
+* one latch clock for both comparators
+vclk clk_a_source 0 pulse(0 {{vdd}} 2n 100p 100p {high:.4g} {period:.4g})
+vclk_b clk_b_source clk_a_source 0
 
 * gear integration with a tight relative tolerance: with the trapezoidal rule the step collapsed at a latch
 * clock's falling edge at ss, 1.98 v and -20 c, and with gear alone at ff, 1.98 v on the extracted pair
@@ -57,10 +50,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p {stop:.4g} 0 20p
-wrdata hold.dat v(clk) v(da) v(db) v(done_a)
+wrdata hold.dat v(latch_a) v(latch_b) v(da) v(db) v(done_a)
 .endc
 .end
 """
+
+
+def control_sources(vdd):
+    return "\n".join(f"v{name} {name} 0 dc {level * vdd}" for name, level in STATE.items())
 
 
 def inputs():
@@ -79,8 +76,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     positive, negative = inputs()
     deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                       sc_hd=STANDARD_CELLS, high=PERIOD / 2 - 100e-12, period=PERIOD, positive=positive,
-                       negative=negative, stop=2e-9 + CYCLES * PERIOD)
+                       sc_hd=STANDARD_CELLS, fixture=FIXTURE, controls=control_sources(vdd),
+                       high=PERIOD / 2 - 100e-12, period=PERIOD, positive=positive, negative=negative,
+                       stop=2e-9 + CYCLES * PERIOD)
     (run / "strongarm_hold.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "strongarm_hold.sp"], cwd=run, capture_output=True, text=True)
     (run / "strongarm_hold.log").write_text(result.stdout + result.stderr)
@@ -90,8 +88,8 @@ def main():
 
     waves = Waves.read(run / "hold.dat")
     holds = []
-    for output in ("v(da)", "v(db)"):
-        found = hold_times(waves, "v(clk)", output, vdd)
+    for clock, output in (("v(latch_a)", "v(da)"), ("v(latch_b)", "v(db)")):
+        found = hold_times(waves, clock, output, vdd)
         # every falling edge but the last is followed by a decision that changes both outputs
         if len(found) < CYCLES - 1:
             raise ValueError(f"{output} changed after {len(found)} of {CYCLES - 1} falling edges")

@@ -9,8 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from sustrim.decision import printed_value  # noqa: E402
-from sustrim.netlist import inner, is_flat  # noqa: E402
+from sustrim.netlist import PAIR_CONTROLS, control_sources, inner, is_flat  # noqa: E402
 
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+FIXTURE = ROOT / "benches/comparator_fixture.inc"
 NEWTON_STEPS = 4
 
 # (label, a in low-noise mode, code of a, half of a, both shifts); b stays moderate at code 16
@@ -24,31 +26,23 @@ CASES = [
     if mode == "mod" or name != "c16s"
 ]
 
-CONTROLS = ["mod_a", "ln_a", "mod_b", "ln_b", "shift_a", "shift_b", "half_a", "half_b",
-            "code_a4", "code_a3", "code_a2", "code_a1", "code_a0", "code_b4", "code_b3", "code_b2", "code_b1",
-            "code_b0", "latch_a", "latch_b"]
+CONTROLS = PAIR_CONTROLS
 
 DECK = """trim dac step, range, half step and fixed branches on the comparator pair
 .include {header}
 .include {netlist}
+.include {sc_hd}
+.param source_ohm=1k common_ohm=1meg
+.include {fixture}
 
-vdd vdd 0 {{vdd}}
-vref_source vref_source 0 {{vref}}
-rref vref_source vref 10
-xbias vref vcm ibias_a ibias_b iref_a iref_b vdd 0 bias
-cvcm vcm 0 2p
-
-* differential input about 0.9 v, its common mode held by the two resistors
-vcm cm 0 0.9
-rcmp inp cm 1meg
-rcmn inn cm 1meg
-vd inp inn dc 0
+* a floating differential source about 0.9 v behind 1 kohm
+vd sp sn dc 0
 
 {controls}
 
-xp inp inn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
-+ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
-+ ibias_a ibias_b iref_a iref_b da db winb done_a done_b vdd 0 cmp_pair
+* operating points only, so the latches stay in reset
+vclk_a clk_a_source 0 dc 0
+vclk_b clk_b_source 0 dc 0
 
 .control
 set num_threads=1
@@ -56,14 +50,6 @@ set num_threads=1
 .endc
 .end
 """
-
-
-def control_sources():
-    lines = []
-    for name in CONTROLS:
-        lines.append(f"v{name} {name}_source 0 dc 0")
-        lines.append(f"r{name} {name}_source {name} 1k")
-    return "\n".join(lines)
 
 
 def levels_of(low_noise, code, half, shift):
@@ -115,8 +101,8 @@ def main():
     run = Path(os.environ["SIGNOFF_DIR"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     flat = is_flat(netlist.read_text())
-    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, root=ROOT,
-                       controls=control_sources(), runs=runs(float(os.environ["SIGNOFF_VDD"]), flat))
+    deck = DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=netlist, sc_hd=STANDARD_CELLS, fixture=FIXTURE,
+                       controls=control_sources(CONTROLS), runs=runs(float(os.environ["SIGNOFF_VDD"]), flat))
     (run / "trim_step.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "trim_step.sp"], cwd=run, capture_output=True, text=True)
     (run / "trim_step.log").write_text(result.stdout + result.stderr)

@@ -117,10 +117,9 @@ benches count a closer race as a tie. In the drawing the arbiter is one group in
 (document Comparator pair layout, section Matching).
 
 ``race_window`` finds the lead that each side needs. Both comparators run in moderate mode at the
-untrimmed centre with their fixed branches, as in a race, on top plates of 5.5 pF behind a floating 1 kOhm
-source. Their latch clocks come through kit ``clkbuf_4`` cells with the same race edge, and ``da``, ``db``
-and ``winb`` drive kit ``buf_1`` cells. The input difference sets each comparator's overdrive against its
-own threshold and so moves the two decisions against each other. A bisection of 12 steps over -2 to 16 mV
+untrimmed centre with their fixed branches, as in a race, in the bench fixture (section Bench fixture)
+behind a floating 1 kOhm source, with the same race edge on both latch clocks. The input difference sets
+each comparator's overdrive against its own threshold and so moves the two decisions against each other. A bisection of 12 steps over -2 to 16 mV
 of input difference finds where the captured side changes, and the leads are measured at the two ends of
 its last interval, at the pair's ports ``done_a`` and ``done_b`` and at half the supply, as adc_levels
 measures them. Before each race the bench clocks B alone and then A alone and waits 15 ns. Both hold
@@ -153,6 +152,75 @@ corners of these benches were not rerun.
 The first cut of the arbiter, with the set-reset latch on ``na`` and ``nb`` and a 1.26 um A pull-down
 against 0.84 um, needed 13.6 ps at tt on the schematic and 29.3 ps on the extraction in the same bench
 (document Design failures, section Arbiter biased towards A on the drawn pair).
+
+Bench fixture
+-------------
+
+The comparator benches (cmp_decide, cmp_noise, trim_step, strongarm_hold, race_threshold, race_window and
+the pair's own pair_decide) share one fixture, the SPICE include ``benches/comparator_fixture.inc``. A deck
+includes the sign-off header and netlist, the kit's ``sky130_fd_sc_hd`` cells and then the fixture, and sets
+the parameters ``source_ohm`` and ``common_ohm`` before it. The fixture contains the supply, VREF behind
+10 ohm, the bias cell with 2 pF on ``vcm``, the top plates and ``cmp_pair`` with its loads. Each top plate
+node (``sp``, ``sn``) is held at 0.9 V through ``common_ohm`` and reaches the pair's input through
+``source_ohm``, and each input carries the array's 5.5 pF to ground. Each latch clock passes 200 ohm and a kit
+``clkbuf_4`` before it reaches the pair (``latch_a``, ``latch_b``), and ``da``, ``db`` and ``winb`` drive
+kit ``buf_1`` cells as the controller's input buffers do. The pair's ground returns through the 0 V source
+``vpair_ground``, so a deck can read the pair's current as ``i(vpair_ground)``.
+
+The deck keeps its title, its own sources and its analyses. It drives these nodes:
+
+==================================== ===================================================================
+Node                                 Driven by the deck
+==================================== ===================================================================
+``sp``, ``sn``                       the input, a differential source between them or a source on each
+``clk_a_source``, ``clk_b_source``   the latch clocks, ahead of the 200 ohm resistors and clock buffers
+``mod_a`` to ``code_b0``             the 18 controls, through resistors, buffers or directly
+==================================== ===================================================================
+
+================ ============ ============ ===============================================================
+Bench            source_ohm   common_ohm   Input and clocks
+================ ============ ============ ===============================================================
+cmp_decide       1 kOhm       1 MOhm       one differential source, both clocks pulsed
+pair_decide      1 kOhm       1 MOhm       as cmp_decide, with the bias cell from its schematic netlist
+race_window      1 kOhm       1 MOhm       one differential source, both clocks on the same race edge
+race_threshold   1 kOhm       1 MOhm       two differential sources in series (steady threshold and
+                                           search), the converter's clock and control sequence
+trim_step        1 kOhm       1 MOhm       one differential source, both clocks held low
+cmp_noise        1 mOhm       1 GOhm       one differential source, B's clock held low
+strongarm_hold   300 ohm      1 MOhm       each top plate driven single-ended, both buffers fed by one
+                                           clock source
+================ ============ ============ ===============================================================
+
+cmp_noise holds the plates through 1 GOhm so that the kT/C band of the 5.5 pF lies below the 1 kHz start
+of its noise integral. Its 1 mOhm stands for no series resistor, because ngspice replaces a zero resistance
+by 1e-12 ohm.
+
+The move to the shared fixture was checked at tt with
+``signoff sim signoff/sar_adc.toml BENCH --corner tt -j 2`` (``signoff/cmp_pair.toml`` for pair_decide) on
+the tree of commit f844aed and on the tree of commit f66d038, which moved the benches onto the fixture. Every
+run had the extracted pair and the bias cell from its schematic, without mismatch. The other corners were not
+rerun.
+
+==================================== ========= ========= ===================
+Figure at tt                         before    after     Bench
+==================================== ========= ========= ===================
+moderate decision, 25 uV (ns)        1.1245    1.1246    cmp_decide
+low-noise decision, 25 uV (ns)       1.1068    1.1066    cmp_decide
+moderate threshold of A (mV)         -1.189    -1.1892   cmp_decide
+low-noise noise (mV rms)             0.1689    0.1689    cmp_noise
+V_DS - 4 U_T, worst code (mV)        973.22    973.28    cmp_noise
+half step over mid step              0.5025    0.5025    trim_step
+range, worst side (mV)               21.112    21.112    trim_step
+output hold after clock fall (ns)    18.674    18.646    strongarm_hold
+threshold change in race, A (LSB)    0.2406    0.2406    race_threshold
+threshold change in race, B (LSB)    0.1615    0.1615    race_threshold
+lead B needs (ps)                    2.041     2.041     race_window
+moderate decision, drawn pair (ns)   1.1245    1.1246    pair_decide
+==================================== ========= ========= ===================
+
+The hold moved by 0.03 ns (0.15 %), because each latch now has a clock buffer of its own where one buffer
+drove both, and each buffer is fed through 200 ohm. That resistor is new in cmp_decide, cmp_noise,
+strongarm_hold and pair_decide, and it moved no decision time by more than 0.2 ps.
 
 Figures
 -------

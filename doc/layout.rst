@@ -204,9 +204,8 @@ ss_cold in the clean-clone run of the first cut.
 
 ``pair_decide`` (``benches/pair_decide.py``) searches comparator A's threshold by bisection (as
 ``benches/cmp_decide.py`` does), then measures from ``latch_a`` to ``done_a`` 25 uV above and below it and
-prints the slower. The pair sees 5.5 pF on each top plate behind a floating 1 kOhm source, its latch clocks
-come through ``sky130_fd_sc_hd__clkbuf_4`` and ``da``, ``db``, ``winb`` drive ``sky130_fd_sc_hd__buf_1``; the
-bias currents come from the bias cell's schematic.
+prints the slower. The pair sits in the comparator benches' fixture (document Comparator chain, section Bench
+fixture) behind a floating 1 kOhm source, and the bias currents come from the bias cell's schematic.
 
 Wiring on the nets that set the decision time (comparator A, fF, coupling included), summed from the
 extraction of commit b81d743 (``signoff extract signoff/cmp_pair.toml cmp_pair``):

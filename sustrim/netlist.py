@@ -14,3 +14,19 @@ def inner(instance, path, flat):
     if not path or path.startswith(".") or path.endswith("."):
         raise ValueError(f"{path!r} is not a net path")
     return f"{instance}.{path.replace('.', '_')}" if flat else f"{instance}.{path}"
+
+
+# the pair's mode and trim inputs in port order
+PAIR_CONTROLS = ["mod_a", "ln_a", "mod_b", "ln_b", "shift_a", "shift_b", "half_a", "half_b",
+                 "code_a4", "code_a3", "code_a2", "code_a1", "code_a0", "code_b4", "code_b3", "code_b2", "code_b1",
+                 "code_b0"]
+
+
+def control_sources(names, level=lambda name: 0):
+    """Deck lines that drive each control net from its own source through 1 kOhm, as the controller's outputs
+    would, at level(name) volts; the sources are named v<name> so that a deck can alter them."""
+    lines = []
+    for name in names:
+        lines.append(f"v{name} {name}_source 0 dc {level(name)}")
+        lines.append(f"r{name} {name}_source {name} 1k")
+    return "\n".join(lines)

@@ -1,6 +1,6 @@
 import pytest
 
-from sustrim.netlist import inner, is_flat
+from sustrim.netlist import PAIR_CONTROLS, control_sources, inner, is_flat
 
 SCHEMATIC = """.subckt cmp_pair inp inn VDD VSS
 xa inp inn comparator
@@ -35,3 +35,11 @@ def test_names_in_both_forms():
 def test_a_garbled_path_fails():
     with pytest.raises(ValueError):
         inner("xp", "xa.", flat=True)
+
+
+def test_control_sources_drive_each_net_through_1k():
+    assert control_sources(["mod_a", "code_b0"], lambda name: 1.8 if name == "mod_a" else 0) == (
+        "vmod_a mod_a_source 0 dc 1.8\nrmod_a mod_a_source mod_a 1k\n"
+        "vcode_b0 code_b0_source 0 dc 0\nrcode_b0 code_b0_source code_b0 1k")
+    assert control_sources(["ln_a"]) == "vln_a ln_a_source 0 dc 0\nrln_a ln_a_source ln_a 1k"
+    assert len(PAIR_CONTROLS) == 18 and len(set(PAIR_CONTROLS)) == 18
