@@ -25,10 +25,13 @@ set wr_singlescale
 set wr_vecnames
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 top smp caldone ainp ainn
 + xcore.clk_a xcore.clk_b xcore.done_a xcore.done_b xcore.winb_raw xcore.vcm
++ code_a4 code_a3 code_a2 code_a1 code_a0 code_b4 code_b3 code_b2 code_b1 code_b0
++ mod_a ln_a mod_b ln_b shift_a shift_b half_a half_b
 tran 1n 5.3u
 wrdata levels.txt v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(top) v(smp) v(caldone) v(ainp) v(ainn) v(xcore.clk_a) v(xcore.clk_b) v(xcore.done_a) v(xcore.done_b) v(xcore.winb_raw)
-+ v(xcore.vcm)
++ v(xcore.vcm) v(code_a4) v(code_a3) v(code_a2) v(code_a1) v(code_a0) v(code_b4) v(code_b3) v(code_b2) v(code_b1) v(code_b0)
++ v(mod_a) v(ln_a) v(mod_b) v(ln_b) v(shift_a) v(shift_b) v(half_a) v(half_b)
 rusage all
 .endc
 
