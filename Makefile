@@ -4,8 +4,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test pytest signoff levels power crossings clean
-all: netlists spice/cdac_array.spice spice/bottom_switches.spice
+.PHONY: all netlists test pytest signoff levels model power crossings datasheet clean
+all: netlists spice/cdac_array.spice spice/bottom_switches.spice build/requirements.stamp
+
+# the python packages of the benches, the model and the tests, installed once per requirements.txt
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 netlists: $(NETLISTS)
 
@@ -15,7 +21,7 @@ spice/cdac_array.spice: scripts/gen_cdac.py
 spice/bottom_switches.spice: scripts/gen_switches.py scripts/gen_cdac.py
 	python3 $< > $@
 
-pytest:
+pytest: build/requirements.stamp
 	python3 -m pytest -q tests
 
 # eight runs at once: a converter-level run holds at most 1.8 GB with the sized switches, and adc_sine's
@@ -41,9 +47,13 @@ include $(wildcard mk/*.mk)
 clean:
 	rm -rf build
 
-# five code-centre levels through the whole converter at tt, about half an hour of ngspice
+# five code-centre levels through the whole converter at tt, about a quarter of an hour of ngspice
 levels: all
 	signoff sim signoff/sar_adc.toml adc_levels --corner tt
+
+# the behavioural model at tt, with the block runs that fill it, about three CPU-minutes
+model: all
+	signoff sim signoff/sar_adc.toml model --corner tt
 
 # a steady conversion of the converter core with the controller's gate netlist, all on transistors, at tt
 power: all
@@ -52,3 +62,9 @@ power: all
 # short block benches at the crossings of the specification's ranges, outside CI; writes doc/crossings.rst
 crossings: all
 	python3 scripts/crossings.py 2
+
+# the datasheet's curves and tables from a whole sign-off run; COMMIT names the run's commit when RUN is in
+# no git checkout
+RUN ?= build/signoff/sar_adc
+datasheet: build/requirements.stamp
+	python3 scripts/datasheet.py $(RUN) $(if $(COMMIT),--commit $(COMMIT))

@@ -62,8 +62,9 @@ test or run that covers it, with its status in this project. A status names the 
      - medium
      - Tracking time constant varying at most 0.3 ns over 0 to 1.2 V, LVT devices, top-plate switch at most
        1.5 kOhm.
-     - sampler and tgate_r at every corner, rows ``sampler_spread`` and ``top_switch_r``. The model's sampler
-       term is not built.
+     - sampler and tgate_r at every corner, rows ``sampler_spread`` and ``top_switch_r``. The model bench
+       measures the tracking time constant of the 228-unit and the 1-unit net against input level at every
+       corner, and the model's sampler term converts with it (row ``sndr``).
    * - 8
      - The controller's gate netlist at transistor level through calibration and two conversions costs about
        44 CPU-minutes.
@@ -92,15 +93,17 @@ test or run that covers it, with its status in this project. A status names the 
      - 990.7 kHz is not coherent in a 4096-point record.
      - low
      - 2029/4096 of 2 MS/s.
-     - The model, not built.
+     - The model bench converts 4096 points of a −0.5 dBFS tone at 2029/4096 of 2 MS/s at every corner,
+       row ``sndr``.
    * - 13
      - One noisy early decision can keep a code 1.4 mV from the null, and cmp_cal cannot see it because the
        devices are silent in transient. Opposite errors also narrow the race spacing below 14 mV.
      - high
      - Each search ends with trials one step either side of the kept code, which can move the code by one
        step, within the 64 clocks.
-     - Controller testbench (ctrl_sim). The replay of the search in the model with each mode's noise is not
-       built.
+     - Controller testbench (ctrl_sim). The model bench replays the search with each mode's noise over 161
+       untrimmed offsets, 25 times each, and converts with every state at its worst residual and the race
+       spacing that results (figures ``model_residual_*`` and ``model_spacing_*``, row ``sndr``).
    * - 14
      - The race can be dead or reversed with every row met, since the held outputs give no edge when two
        decisions are equal.
@@ -221,15 +224,20 @@ test or run that covers it, with its status in this project. A status names the 
        latch edge agreed within 4 uV (Threshold after a release at another code, section Attempt 3).
      - cmp_release at every corner, row ``release_code``.
 
-Status in the clean-clone run of ``.ci/run`` on commit 35d76ac, with every comparator bench on the pair's
-extraction and the sized switches, the sampling drivers and the new bias cell from their schematics: the runs
-named for cases 1, 2, 5, 6, 7, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23 and 25 passed at every corner, and the
-controller testbench cases for 1, 4, 10 and 13 passed. For case 3, cmp_cal met the calibrated offset at every
-seed and cmp_release missed its 0.1 mV at every corner, 0.110 to 0.311 mV (README, results table). The power of cases 8,
-11 and 17 is met. Case 9 is closed by the pair's own sign-off run, which passed in the same run. Case 12 and
-the model parts of 7 and 13 wait for the model. Case 24 was checked at tt outside CI, and case 26 is covered
-by cmp_release's own options. The crossings were rerun with ``make crossings`` on commit 6e4d9ef, whose cells
-are those of commit 35d76ac, and every row was met there.
+Status in the clean-clone run of ``.ci/run`` on commit 9c17d37, with every comparator bench on the pair's
+extraction and the sized switches, the sampling drivers and the bias cell from their schematics: the runs
+named for cases 1, 2, 5, 6, 7, 12, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23 and 25 passed at every corner, and
+the controller testbench cases for 1, 4, 10 and 13 passed. The model parts of cases 7, 12 and 13 ran in the
+model bench at every corner, where the worst SNDR of eight DAC mismatch draws was 60.82 dB (ff_hot). The
+replay of case 13 still left a worst residual of up to 1.38 mV (A low-noise, ff_hot) and a race spacing of
+13.46 mV at ff_hot over 161 offsets replayed 25 times each (document Model bench, section Results), so the
+closing trials do not remove the case in the worst replay, although the SNDR met its limit with every state
+at its worst residual. For
+case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its 0.1 mV at every corner,
+0.110 to 0.311 mV (README, results table). The power of cases 8, 11 and 17 is met. Case 9 is closed by the
+pair's own sign-off run, which passed in the same run. Case 24 was checked at tt outside CI, and case 26 is
+covered by cmp_release's own options. The crossings were rerun with ``make crossings`` on commit 6e4d9ef,
+whose cells are those of commit 9c17d37, and every row was met.
 
 Revision: switches sized to their nets
 --------------------------------------

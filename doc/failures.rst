@@ -367,3 +367,52 @@ Held decision coupled to one input
    sides, which bring those couplings to 0.15 and 0.19 fF in the extraction of commit 43df71f, and the
    latch nodes x and y take their trunks first, which lowered their wiring from 12.5 to 11.2 fF. The same
    bench then passed in all six ff_hot seeds.
+
+Model
+-----
+
+Model bench over its time budget
+   The first version of the ``model`` bench found each comparator state's balance and the trim thresholds
+   with DC sweeps, and its decision threshold with a bisection of eight 5 ns transients. Under the
+   sign-off's ngspice settings (compatibility mode hsa) every operating point of the pair needs gmin
+   stepping, and a DC sweep repeats it at every point, 0.7 s a point against 8 ms without that mode, so
+   ``signoff sim signoff/sar_adc.toml model --corner tt`` printed 327 CPU seconds. The balance is now found
+   by Newton steps on single operating points, the decision threshold from two runs either side of the
+   balance while the latch is still linear and a three-step bisection about that estimate, and every
+   later run ends a set time after the DONE edges of those two runs.
+
+Decision threshold away from the preamplifier's balance
+   A decision sweep centred on the preamplifier's balance decided the same way at 30 uV on both sides,
+   because the decision threshold of the clocked pair lies 1.1 to 1.6 mV from the balance in the moderate
+   states and 0.6 mV in the low-noise state at tt (kickback on the 1 kOhm, 5.5 pF plates, and the latch).
+   The sweep is now centred on the decision threshold found as above.
+
+Race runs unsettled at ss_cold
+   ``signoff sim signoff/sar_adc.toml model --corner ss_cold`` stopped with ``winb`` at 0.795 V at the end
+   of a race run that ended 2.2 ns after the DONE edges. The operating point had left ``winb`` halfway
+   (0.82 V), and near a tie B's capture came 2.3 to 2.4 ns after DONE. The race runs were lengthened to
+   end 4 ns after DONE, which the next note undid.
+
+Model bench over 5 CPU-minutes at ss_cold
+   With the longer race runs ``signoff sim signoff/sar_adc.toml model --corner ss_cold`` on commit 747ff79
+   printed 310 CPU seconds (static deck 105 s, decision and race runs 189 s), against its budget of 5
+   CPU-minutes a corner. The bisection of each
+   decision threshold was dropped (it had moved the estimate by 5 to 25 uV) with the least overdrive
+   raised from 30 uV to 0.1 mV, B's moderate state took A's moderate noise, and the runs were shortened.
+   The shorter race runs then read B's captures as A's at ss_cold (the same command on commits 8eb3aba and
+   2aa9008), because the arbiter's output latch had not flipped yet, and every trial fell on A's side. Each transient now starts with the latch holding A,
+   as the ``race_window`` bench leaves it, and a race is read from the arbiter's mutex, whose grant the
+   latch follows. Near the window the mutex itself sat halfway for 1.5 ns at ss_cold, so a trial whose
+   mutex has not settled 2 ns after DONE is left out and counted.
+
+Race outcomes overlapping at ff_hot
+   In ``signoff sim signoff/sar_adc.toml model --corner ff_hot`` on commit 747ff79, with the arbiter's
+   latch started from the operating point, A won a race with B's DONE 0.137 ps ahead and B won one with
+   B's DONE 0.209 ps behind, and the bench stopped on a non-monotonic arbiter. An overlap of up to 0.5 ps
+   is now taken, and the model gives B the race only beyond the larger of the two leads.
+
+Model deck without a header in adc_levels
+   The script of a deck bench is given no corner header file of its own, so the first ``adc_levels``
+   run with the model's comparator deck stopped on a missing include after its 21-minute transient. The
+   script now writes the lines of its own deck before the cell netlist to a header file, which gives the
+   comparator deck the same model files, corner, temperature and supply as the run.

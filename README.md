@@ -29,19 +29,24 @@ schematic, so the comparator, calibration and converter rows below say so althou
 
 ![The drawn comparator pair](doc/img/cmp_pair.png)
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 35d76ac, with an empty HOME and
-nothing else started on the machine. That run took 55.8 minutes of wall time on 8 cores, with eight
-sign-off runs at once, and its benches printed 406 CPU-minutes (cmp_cal 198, adc_levels 58, race_threshold 34, adc_sine 32, cmp_release 25, race_window 14). The largest single run
-was adc_power's gate netlist at 5.1 GB; a calibration run held at most
-1.67 GB, an adc_levels run 1.42 GB and an adc_sine part
-1.26 GB, and the machine's used memory peaked at 15.6 GB (`free`, sampled every
-30 s beside the run). The pair's sign-off gave `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the
-only rows that failed are those in `signoff/pending`, the release row and the two rows that wait for the
-model. Each CI run prints its own table (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists
-the rows and parts that are not met or not built yet with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 9c17d37, with an empty HOME and
+nothing else started on the machine. That run was green after 120.3 minutes of wall time on 8 cores, with
+eight sign-off runs at once, and its benches printed 816 CPU-minutes (cmp_cal 378, adc_levels 120,
+race_threshold 70, adc_sine 64, cmp_release 48, cmp_decide 33, adc_power 26, race_window 25, model 17).
+The machine ran slowly that day: cmp_cal, cmp_release, adc_sine, adc_power and sampler, whose decks this
+revision did not change, printed 1.8 to 2.0 times the CPU time of the same benches in the run on commit
+35d76ac, which took 55.8 minutes.
+The largest single run was adc_power's gate netlist at 5.3 GB, a calibration run held at most 1.77 GB and
+an adc_levels run 1.39 GB, and the machine's used memory peaked at 15.1 GB (`free`, sampled every 30 s
+beside the run). The pair's sign-off gave `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the only
+row that failed is the release row in `signoff/pending`, and all four planted faults were caught. Each CI
+run prints its own table (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and
+parts that are not met or not built yet with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
+| SNDR, −0.5 dBFS at 990.7 kHz, worst of 8 DAC mismatch draws (model) | ≥ 58 dB | 60.98 | 61.03 | 61.02 | 60.82 | model |
+| Model against transistor codes, five levels | ≤ 1 LSB | 0 | 0 | 0 | 0 | adc_levels |
 | Conversion error, five levels | ≤ 2 LSB | 0 | 0 | 0 | 0 | adc_levels |
 | Captured race winner not the first DONE (ties within 10 ps go to A) | 0 | 0 | 0 | 0 | 0 | adc_levels |
 | Error against a fitted sine, 16 conversions at 7/16 of the rate, -0.5 dBFS | ≤ 2 LSB | 0.469 |  |  |  | adc_sine |
@@ -55,8 +60,8 @@ the rows and parts that are not met or not built yet with their reasons.
 | Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.162 | 0.270 / 0.132 | 0.230 / 0.189 | 0.209 / 0.178 | race_threshold |
 | Lead of B's DONE that the arbiter needs to capture B (project row) | 0 to 10 ps | 2.04 | 2.53 | 3.04 | 1.94 | race_window |
 | Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.169 | 0.147 | 0.178 | 0.201 | cmp_noise |
-| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.125 | 2.285 | 1.716 | 0.818 | cmp_decide |
-| Held decision after the latch clock falls | ≥ 0.3 ns | 18.67 | 19.20 | 19.08 | 18.43 | strongarm_hold |
+| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.125 | 2.284 | 1.716 | 0.818 | cmp_decide |
+| Held decision after the latch clock falls | ≥ 0.3 ns | 18.65 | 19.13 | 19.05 | 18.41 | strongarm_hold |
 | Half-step ratio of the search cell | 0.45 to 0.55 | 0.502 | 0.503 | 0.503 | 0.502 | trim_step |
 | Trim range either side of mid code | ≥ 18.6 mV | 21.11 | 22.13 | 20.70 | 20.74 | trim_step |
 | Threshold after a release at code 0 (project row, pending) | ≤ 0.1 mV | **0.110** | **0.311** | **0.131** | **0.224** | cmp_release |
@@ -71,6 +76,8 @@ the rows and parts that are not met or not built yet with their reasons.
 | Controller routing violations | 0 | 0 |  |  |  | ctrl_flow |
 | Total power, 2 MS/s | ≤ 0.6 mW | 0.328 |  |  |  | adc_power |
 
+The [datasheet](doc/datasheet.rst) gives the IP's ports, timing, operating conditions and curves.
+
 Empty cells are rows that the specification holds at the typical corner alone. Figures in bold are
 missed. The pair's own sign-off (`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no
 violation, LVS, and the pair's moderate decision within its 2.5 ns at every corner. The power is
@@ -78,9 +85,10 @@ violation, LVS, and the pair's moderate decision within its 2.5 ns at every corn
 0.1107 mW for the controller's gate netlist and 0.0008 mW of decision
 drive. The bottom-plate switch drivers share the analog supply, and the bench does not separate them.
 adc_power runs the core with the controller's RTL and then the gate netlist alone, replaying the core's
-decisions (document Design failures, section Power run stopped by the memory limit). SNDR and the model's
-agreement wait for the model. The crossings of the specification's ranges that the four corners leave out are
-in the document Crossings. They were rerun with `make crossings` on commit 6e4d9ef, whose cells are those of
+decisions (document Design failures, section Power run stopped by the memory limit). The SNDR comes from
+the behavioural model, filled at each corner from the model bench's block runs (document Model bench), and
+the model gave the transistor codes exactly on the five levels at every corner. The crossings of the
+specification's ranges that the four corners leave out are in the document Crossings. They were rerun with `make crossings` on commit 6e4d9ef, whose cells are those of
 this run, and every row was met.
 
 ## Tools
@@ -94,7 +102,14 @@ in `signoff/pending`, and while one is listed the verdict is `SIGNOFF OPEN`.
 
 ## Commands
 
-Convert a few levels at the typical corner and print the codes:
+Every command below installs the Python packages of `requirements.txt` on its first run. The first one
+to try characterises the blocks at the typical corner and runs the behavioural model on them, which takes a
+few minutes and prints the SNDR, SFDR, ENOB and word-error rate (document Model bench):
+
+    make model
+
+Convert five levels through the whole converter at the typical corner and print the codes, about a
+quarter of an hour of ngspice:
 
     make levels
 
@@ -106,3 +121,7 @@ Draw the comparator pair and its picture:
 Build everything and pass the tests (unit tests, then the whole sign-off of the pair and of the converter):
 
     make test
+
+Remake the datasheet's curves and results table from a whole sign-off run:
+
+    make datasheet RUN=build/signoff/sar_adc
