@@ -138,7 +138,8 @@ def model_codes(folder, waves, samples, held, vdd, vref, temp):
         print(f"trim_code_{state} = {trim_code(controls[state], side)}")
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     flat = is_flat(netlist)
-    lines = []
+    # KLU: the deck has no noise analysis, and KLU solves it in less than half the time of the default
+    lines = ["option klu"]
     for state, (side, _, clocked) in bench.STATES.items():
         positive, negative = bench.preamp_output(side, flat)
         output = f"v({positive},{negative})"

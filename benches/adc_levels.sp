@@ -21,6 +21,7 @@ vinn ainn_source 0 pwl(0 {vref/2-v0/2} {t1} {vref/2-v0/2} {t1+1n} {vref/2-v1/2} 
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 top smp caldone ainp ainn

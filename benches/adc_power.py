@@ -106,6 +106,7 @@ xcore vdd 0 vref ainp ainn latch_a latch_b mod_a ln_a mod_b ln_b shift_a shift_b
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save vsupply#branch vreference#branch dvalid da db winb dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
@@ -121,8 +122,8 @@ GATES_DECK = """adc_power, controller: the gate netlist alone, replaying the cor
 .include {header}
 .include {sc_hd}
 .include {gates}
-* KLU solves the gate netlist faster than the default solver (12 against over 18 minutes); the core run keeps
-* the default, which was about eight times faster than KLU on the calibration deck's converter core
+* KLU solves the gate netlist faster than the default solver (12 against over 18 minutes), and the core run
+* too (document Design failures, section CI over its time budget)
 .options klu
 
 .param period = {period}

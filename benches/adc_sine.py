@@ -48,6 +48,7 @@ vinn ainn_source 0 sin({{vref/2}} {{-amplitude/2}} {{frequency}} 0 0 {phase})
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0

@@ -58,6 +58,7 @@ xpn_fixed vcm_fixed en vdd plate_load
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 let stop = ramp_time + 3e-6

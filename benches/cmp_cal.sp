@@ -55,6 +55,7 @@ ccouple_p injp_r xcore.topp 5f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save xcore.topn xcore.topp xcore.clk_a xcore.clk_b da db rst_n caldone inject top xcore.vcm xcore.xbias.loop_ref

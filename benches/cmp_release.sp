@@ -141,6 +141,7 @@ ccouple_p injp_r xcore.topp 5f
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save xcore.topn xcore.topp xcore.clk_a da inject

@@ -60,6 +60,7 @@ vclk_b clk_b_source 0 pulse({clock})
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 {runs}

@@ -46,6 +46,7 @@ voff mid sn dc 0
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save {saved}

@@ -65,6 +65,7 @@ rmarks marks 0 1meg
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save latch_a done_a done_b winb da

@@ -91,6 +91,7 @@ rtop vcm top 2.2
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 save {saved}

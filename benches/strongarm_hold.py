@@ -47,6 +47,7 @@ vclk_b clk_b_source clk_a_source 0
 
 .control
 set num_threads=1
+option klu
 set wr_singlescale
 set wr_vecnames
 tran 10p {stop:.4g} 0 20p

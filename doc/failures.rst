@@ -321,6 +321,47 @@ CI over its time budget
    with the equations. cmp_cal now prints its peak memory, time points, iterations and equations in every
    run, and adc_levels, adc_sine and adc_power print their peak memory, so that the cost stays in view.
 
+   The model, the two planted circuit faults and the datasheet then brought the clean-clone run of an
+   earlier tree of this revision (commit 9c17d37, which is not in the history) to 120.3 minutes against
+   the 90 that the revision allows, with 816 CPU-minutes printed by the benches, 378 of them by cmp_cal.
+   On the machine of the next session the six tt seeds of cmp_cal printed 1031 to 1084 CPU seconds each
+   (``signoff sim signoff/sar_adc.toml cmp_cal --corner tt`` on commit a4593da), the speed of that run.
+
+   In the seed 1 deck of that run 85 % of the 15,000 time points lay within 3 ns after a clock edge, at
+   steps of 20 to 60 ps, which the truncation-error control sets at trtol 1. Copies of the deck run by hand
+   with ``set xtrtol=3``, ``set xtrtol=7`` and ``set xtrtol=7`` with gear integration took 10,600, 8,600
+   and 10,600 time points and 0.76 to 0.85 of the analysis time (four at once, against six at once in the
+   signoff run), but moved A's calibrated moderate offset from 0.63 mV to 0.32, -0.01 and -0.46 mV, so the
+   time-step control stays as it is.
+
+   The same deck spent 35 % of its time factorising the matrix with ngspice's default Sparse 1.3, about
+   7 ms for each of its 52,000 Newton iterations on 9,401 equations. With ``option klu`` in the control
+   block, copies of the deck stopped at 0.9 us took 55 s against 119 and 132 s for two copies without it,
+   with the same 1,340 accepted time points and factorisation in 5.7 s against about 40 s. The tool notes
+   met earlier said that KLU made a cmp_cal run five times slower, and an earlier trial of this project had
+   kept adc_power's core run on the default solver as eight times faster; on this tree and ngspice 45 it
+   was the other way, for a reason not found. Rerun with KLU on the same tree and machine, the benches
+   below printed the same figures to their last digit:
+
+   ============================================ ============== ==============
+   ``signoff sim ... --corner tt``              Sparse 1.3     KLU
+   ============================================ ============== ==============
+   cmp_cal, CPU s of each of 6 seeds            1031 to 1084   526 to 562
+   race_threshold, CPU s                        1067           745
+   cmp_release, CPU s                           502.7          255.7
+   ============================================ ============== ==============
+
+   adc_levels at tt with KLU printed 712 CPU s for its deck and the same codes, race wins and VCM error,
+   against about 1,800 s a corner in the clean-clone run on commit 9c17d37, and adc_sine 1,634 s against
+   about 3,840 s there, with the same error of 0.469 LSB.
+
+   adc_levels' model deck (three operating points, three AC points and six transients), rerun by hand from
+   that adc_levels run, took 12.8 s with KLU against 29.8 s, with the same thresholds to ten digits.
+   cmp_decide, race_window, strongarm_hold, sampler, bias_start, pair_decide and the model bench also gave
+   the tt figures of the clean-clone run on commit 9c17d37 with KLU. Every transient deck and adc_levels'
+   model deck now run with KLU. The decks with a noise analysis (cmp_noise and the model's static deck) keep
+   Sparse 1.3, since KLU breaks ``.noise``, and so does trim_step, whose operating points take seconds.
+
 Layout
 ------
 
