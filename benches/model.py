@@ -115,6 +115,8 @@ NOISE_SEED = 100
 CALIBRATION_SEED = 7
 CALIBRATION_POINTS = 161
 CALIBRATION_REPEATS = 25
+# the specification's limit on the calibrated offset, against which the replay counts its residuals
+CALIBRATED_LIMIT = 1.2e-3
 POINTS = 4096
 CYCLES = 2029
 AMPLITUDE_DBFS = -0.5
@@ -255,7 +257,7 @@ def decision_runs(vdd, flat, thresholds, race, done):
     """Decisions either side of each state's decision threshold as the state is clocked, then the race.
 
     done is the latest DONE of the runs 2 mV from each state's balance."""
-    lines = [f"save {saved_nodes(flat)}"]
+    lines = ["option klu", f"save {saved_nodes(flat)}"]
     runs = {step: f"tran 5p {max(done.values()) + DECIDED:.4g} 0 {step}" for step in (FINE_STEP, COARSE_STEP)}
     for state, (side, controls, clocked) in STATES.items():
         lines += levels(controls, vdd) + clocks(vdd, clocked)
@@ -492,13 +494,15 @@ def calibrated(comparators, lsb_top):
         found[mode] = calibration_sweep(comparators["a_mod"]["noise"], comparators["b_mod"]["noise"],
                                         comparators["a_ln"]["noise"], step, reach, rng,
                                         points=CALIBRATION_POINTS, repeats=CALIBRATION_REPEATS,
-                                        half_ratio=comparators[state]["half"])
+                                        half_ratio=comparators[state]["half"], limit=CALIBRATED_LIMIT)
     residuals = {"a_mod": found["mod"]["worst_a_mod"], "b_mod": found["mod"]["worst_b_mod"],
                  "a_ln": found["ln"]["worst_ln"]}
+    beyond = {"a_mod": found["mod"]["beyond_a_mod"], "b_mod": found["mod"]["beyond_b_mod"],
+              "a_ln": found["ln"]["beyond_ln"]}
     thresholds = {"a_mod": TARGETS_LSB["a_mod"] * lsb_top + residuals["a_mod"],
                   "b_mod": TARGETS_LSB["b_mod"] * lsb_top - residuals["b_mod"],
                   "a_ln": TARGETS_LSB["a_ln"] * lsb_top + residuals["a_ln"]}
-    return thresholds, residuals, found["mod"], steps
+    return thresholds, residuals, beyond, found["mod"], steps
 
 
 def main():
@@ -529,7 +533,7 @@ def main():
     parasitic = array.top_wire + inputs
     gain = attenuation(Array(unit_cap * counts.astype(float), parasitic))
     lsb_top = lsb(vref) * gain
-    thresholds, residuals, spacing, steps = calibrated(comparators, lsb_top)
+    thresholds, residuals, beyond, spacing, steps = calibrated(comparators, lsb_top)
     budget = decision_budget(1 / CLOCK, max(comparators[state]["buffer"] for state in STATES))
     window = max(comparators["race"][0], comparators["race"][1], 0.0)
 
@@ -575,6 +579,9 @@ def main():
           f"{CALIBRATION_REPEATS} replays each; thresholds at the top plates")
     for state in STATES:
         print(f"model_residual_{state}_mv = {residuals[state] * 1e3:.4f}")
+    print(f"# share of those replays that end beyond the calibrated offset's {CALIBRATED_LIMIT * 1e3:g} mV")
+    for state in STATES:
+        print(f"model_beyond_limit_{state}_share = {beyond[state]:.4f}")
     print(f"model_spacing_low_mv = {(8 * lsb_top + spacing['spacing_low']) * 1e3:.4f}")
     print(f"model_spacing_high_mv = {(8 * lsb_top + spacing['spacing_high']) * 1e3:.4f}")
     for state in STATES:

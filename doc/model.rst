@@ -73,8 +73,8 @@ which is positive when the input is above the DAC. A comparator state with thres
 decides 1 when its overdrive v − θ − σ z is positive, with its own draw z at every decision.
 
 The decision time is read from a sweep of time against overdrive. Between sweep points t is linear in
-ln|v|. Below the smallest overdrive v_1 the latch regenerates with τ_r = (t_1 − t_2) / ln(v_2 / v_1), taken
-from the two smallest points, so t = t_1 + τ_r ln(v_1 / |v|). Above the largest point t keeps its last
+ln \|v\|. Below the smallest overdrive v_1 the latch regenerates with τ_r = (t_1 − t_2) / ln(v_2 / v_1), taken
+from the two smallest points, so t = t_1 + τ_r ln(v_1 / \|v\|). Above the largest point t keeps its last
 value. The sweep must hold at least three points, and its time must fall as the overdrive grows.
 
 A decision that takes longer than the decision budget (from the latch clock edge to the falling edge that
@@ -125,7 +125,10 @@ otherwise keep a code one step from the nearest (about 1.4 mV, document Design r
 offset, each state with its own noise. The trim DAC is taken as linear at q. It returns the worst residual
 of each state and of the three together, and the extremes by which the spacing between A's and B's race thresholds moves from
 its target, min(offset_A) − max(offset_B) and max(offset_A) − min(offset_B). The worst residual grows with
-the number of replays, so that number belongs with any figure taken from it.
+the number of replays, so that number belongs with any figure taken from it. Given a limit, it also returns
+each state's share of replays that end beyond it, which over the even sweep is the chance of a calibration
+beyond the limit for an untrimmed offset spread evenly over the trim range; the model bench gives it the
+specification's 1.2 mV on the calibrated offset.
 
 Figures
 -------
@@ -254,6 +257,8 @@ replay without noise                        nearest code at every offset, residu
                                             worst is half a step plus the half-cell error, at ratios 0.45 and 0.55
 replay with noise                           majority and closing trials: a null on a trial code ends on either
                                             side with equal chance, and a wrong bit-4 decision is corrected
+replays beyond a limit                      none beyond 0.7 mV and nearly all beyond 1 nV without noise; a
+                                            noisy B alone has a share between 0 and 1 beyond 1.2 mV
 figures                                     SFDR and SNDR of a tone with known spurs, one at N/2; DNL and INL of
                                             a ramp histogram with one wide and one missing code, in both orders
 garbled input                               one-point tracking table, NaN capacitance, 21 nets, codes outside

@@ -44,6 +44,8 @@ trim step and range Balances on A at codes 0, 15, 16 and 31, and at 16 with the 
 calibrated          ``calibration_sweep`` of the model with each mode's noise, step, range and half-step
 thresholds          ratio, 161 untrimmed offsets with 25 replays each. Each state is placed at its target
                     (+4, −4 and 0 LSB at the top plates) plus its worst residual, the race states apart.
+                    The share of replays that end beyond the calibrated offset's 1.2 mV is printed for
+                    each state.
 race window         A seven-step bisection over ±1.5 mV of input difference about the tie predicted from two
                     races in the threshold runs, each run started with the arbiter's latch holding A and
                     read from the side that the arbiter's mutex grants. The model gives B the race only

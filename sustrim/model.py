@@ -455,7 +455,7 @@ def replay_calibration(offset_before, comparator_noise, trim_step, rng, moderate
 
 
 def calibration_sweep(noise_a, noise_b, noise_ln, trim_step, trim_range, rng, points=161, repeats=25,
-                      half_ratio=0.5):
+                      half_ratio=0.5, limit=None):
     """Worst residual offsets over untrimmed offsets swept evenly across the trim range.
 
     The sweep covers +-min(trim_range, 16 q), the offsets that codes 0 to 31 can bring within half a step,
@@ -463,7 +463,9 @@ def calibration_sweep(noise_a, noise_b, noise_ln, trim_step, trim_range, rng, po
     The spacing between the race thresholds moves from its target by offset_A - offset_B, and its extremes
     over independent states are min(offset_A) - max(offset_B) and max(offset_A) - min(offset_B).
     Returns a dict of worst_a_mod, worst_b_mod, worst_ln, worst (the largest of the three), spacing_low
-    and spacing_high (V).
+    and spacing_high (V), and with a limit (V) also beyond_a_mod, beyond_b_mod and beyond_ln, the share of
+    replays that end with |residual| > limit. Over an even sweep of offsets that share is the chance of
+    ending beyond the limit for an untrimmed offset spread evenly across the trim range.
     """
     step = _positive(trim_step, "trim_step")
     span = min(_positive(trim_range, "trim_range"), (TRIM_CODES - TRIM_MID) * step)
@@ -478,6 +480,9 @@ def calibration_sweep(noise_a, noise_b, noise_ln, trim_step, trim_range, rng, po
     found["worst"] = max(found.values())
     found["spacing_low"] = float(after_a.min() - after_b.max())
     found["spacing_high"] = float(after_a.max() - after_b.min())
+    if limit is not None:
+        for name, after in (("a_mod", after_a), ("b_mod", after_b), ("ln", after_ln)):
+            found[f"beyond_{name}"] = float(np.mean(np.abs(after) > _positive(limit, "limit")))
     return found
 
 

@@ -367,3 +367,22 @@ def test_garbled_inputs_fail():
         model.convert([math.nan], parameters(), rng)
     with pytest.raises(ValueError, match="repeat"):
         model.sine_run(parameters(), rng, cycles=2048 - 2)
+
+
+def test_sweep_counts_replays_beyond_a_limit():
+    # noiseless, every replay ends within half a step and a bit, so none lies beyond 0.7 mV and nearly all
+    # lie beyond 1 nV
+    quiet = model.calibration_sweep(0.0, 0.0, 0.0, 1.2e-3, 19.2e-3, np.random.default_rng(3), limit=0.7e-3)
+    assert quiet["beyond_a_mod"] == quiet["beyond_b_mod"] == quiet["beyond_ln"] == 0.0
+    tight = model.calibration_sweep(0.0, 0.0, 0.0, 1.2e-3, 19.2e-3, np.random.default_rng(3), limit=1e-9)
+    assert tight["beyond_a_mod"] > 0.95 and tight["beyond_ln"] > 0.95
+
+    # a noisy B ends beyond the limit in some replays, and the quiet states in none
+    noisy = model.calibration_sweep(0.0, 1e-3, 0.0, 1.2e-3, 19.2e-3, np.random.default_rng(3), limit=1.2e-3)
+    assert noisy["beyond_a_mod"] == noisy["beyond_ln"] == 0.0
+    assert 0.0 < noisy["beyond_b_mod"] < 1.0
+
+    # without a limit no share is given, and a limit that is not positive fails
+    assert "beyond_b_mod" not in model.calibration_sweep(0.0, 0.0, 0.0, 1.2e-3, 19.2e-3, np.random.default_rng(3))
+    with pytest.raises(ValueError):
+        model.calibration_sweep(0.0, 0.0, 0.0, 1.2e-3, 19.2e-3, np.random.default_rng(3), limit=0.0)
