@@ -409,7 +409,41 @@ present build. ``sampler`` takes 60 to 80 CPU seconds a corner, the others less.
 
 The sampler rows hold the worse of the two nets. Each net's own figures follow, from the same runs.
 
-=============================== ======= ======= ======= ======= =
+=============================== ======= ======= ======= ======= ========
+Figure                          tt      ss_cold ss_hot  ff_hot  Limit
+=============================== ======= ======= ======= ======= ========
+tau_max_u228_ns                 0.239   0.382   0.325   0.205   3 max
+tau_max_u1_ns                   0.236   0.382   0.322   0.203   3 max
+tau_spread_u228_ns              0.124   0.244   0.177   0.108   0.3 max
+tau_spread_u1_ns                0.120   0.244   0.174   0.107   0.3 max
+tau_vref_u228_ns                0.949   1.749   1.037   0.544   3 max
+tau_vss_u228_ns                 0.708   0.914   1.278   0.600   3 max
+tau_vref_u1_ns                  0.176   0.318   0.223   0.102   3 max
+tau_vss_u1_ns                   0.023   0.032   0.043   0.020   3 max
+dead_u228_ps                    43.1    61.2    50.3    28.2    0 min
+dead_u1_ps                      35.4    56.3    48.8    22.1    0 min
+dead_side_ps                    225.6   357.4   232.4   138.1   0 min
+skew_ps (reported)              21.1    17.8    33.9    37.4
+cin_open_pf (reported)          0.532   0.570   0.591   0.485
+threshold_pg_u228_v             0.646   0.481   0.792   0.955
+threshold_ng_u228_v             0.580   0.646   0.521   0.481
+threshold_tn_u228_v             0.489   0.569   0.450   0.382
+threshold_tp_u228_v             0.909   0.742   1.006   1.145
+=============================== ======= ======= ======= ======= ========
+
+At ss_cold the tracking time constant of the 228-unit net is 0.138 ns at 0 V, 0.382 ns at 0.85 V and
+0.263 ns at 1.2 V. The least gap of every corner is that of the 1-unit net when ``bit`` rises, where
+the VSS switch opens only by the speed of its NOR3 over the NAND.
+
+The sized switches were also run through the whole converter once, with ``signoff sim
+signoff/sar_adc.toml adc_levels --corner tt -j 1`` on the extracted pair and the other cells from their
+schematics. All five codes (51, 281, 512, 742 and 972) came out exact, with ``error_lsb`` 0, no wrong
+race winner, races won 4 by A and 2 by B, and no late clock edge on B. The run took 795 CPU seconds, and
+ngspice held at most 1.30 GB (its peak resident size, read while it ran). The switches and drivers now
+hold 780 transistors, against 1672 before. That run was at tt alone; every clean-clone run of ``.ci/run``
+since runs ``adc_levels``, ``cmp_cal``, ``adc_sine`` and ``adc_power`` on the sized switches (README,
+section Results), and the crossings were rerun with ``make crossings`` (document Crossings).
+
 Corners outside the lock
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
