@@ -197,7 +197,8 @@ by 1e-12 ohm.
 
 The move to the shared fixture was checked at tt with
 ``signoff sim signoff/sar_adc.toml BENCH --corner tt -j 2`` (``signoff/cmp_pair.toml`` for pair_decide) on
-the tree of commit f844aed and on the tree of commit f66d038, which moved the benches onto the fixture. Every
+the tree of commit f844aed and on the tree that moved the benches onto the fixture (commit f66d038 of an
+earlier session, which did not land; the same bench changes landed in commit b589a0a). Every
 run had the extracted pair and the bias cell from its schematic, without mismatch. The other corners were not
 rerun.
 

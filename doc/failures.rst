@@ -332,7 +332,9 @@ CI over its time budget
    with ``set xtrtol=3``, ``set xtrtol=7`` and ``set xtrtol=7`` with gear integration took 10,600, 8,600
    and 10,600 time points and 0.76 to 0.85 of the analysis time (four at once, against six at once in the
    signoff run), but moved A's calibrated moderate offset from 0.63 mV to 0.32, -0.01 and -0.46 mV, so the
-   time-step control stays as it is.
+   time-step control stays as it is. That shift also says that cmp_cal's thresholds depend on the time
+   step at the 0.3 mV level between trtol 1 and 3. Whether trtol 1 with the default relative tolerance has
+   converged (cmp_release needed reltol 1e-4 as well) was not checked, and is open.
 
    The same deck spent 35 % of its time factorising the matrix with ngspice's default Sparse 1.3, about
    7 ms for each of its 52,000 Newton iterations on 9,401 equations. With ``option klu`` in the control
@@ -436,6 +438,7 @@ Race runs unsettled at ss_cold
 
 Model bench over 5 CPU-minutes at ss_cold
    With the longer race runs ``signoff sim signoff/sar_adc.toml model --corner ss_cold`` on commit 747ff79
+   (like 8eb3aba and 2aa9008 below, a tree of this revision from an earlier session that did not land)
    printed 310 CPU seconds (static deck 105 s, decision and race runs 189 s), against its budget of 5
    CPU-minutes a corner. The bisection of each
    decision threshold was dropped (it had moved the estimate by 5 to 25 uV) with the least overdrive
@@ -447,7 +450,7 @@ Model bench over 5 CPU-minutes at ss_cold
    mutex has not settled 2 ns after DONE is left out and counted.
 
 Race outcomes overlapping at ff_hot
-   In ``signoff sim signoff/sar_adc.toml model --corner ff_hot`` on commit 747ff79, with the arbiter's
+   In ``signoff sim signoff/sar_adc.toml model --corner ff_hot`` on commit 747ff79 (which did not land), with the arbiter's
    latch started from the operating point, A won a race with B's DONE 0.137 ps ahead and B won one with
    B's DONE 0.209 ps behind, and the bench stopped on a non-monotonic arbiter. An overlap of up to 0.5 ps
    is now taken, and the model gives B the race only beyond the larger of the two leads.

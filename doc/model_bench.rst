@@ -76,7 +76,8 @@ then A alone before each race, so that the arbiter's latch holds A, and it gave 
 ss_cold in the clean-clone run on commit 35d76ac. Here an initial condition puts the latch in the same state
 at the start of each run, and the side is read from the arbiter's mutex, whose grant the latch follows 0.5
 ns later at ss_cold. The window came out at 1.71 ps at tt and 2.04 ps at ss_cold in ``signoff sim
-signoff/sar_adc.toml model`` at those corners on commit 5bf5949. The model uses it only to give a close race
+signoff/sar_adc.toml model`` at those corners on commit 5bf5949, an earlier tree of this revision that
+did not land. The model uses it only to give a close race
 to A, and the redundancy of the race comparisons covers either outcome.
 
 Model run
