@@ -224,7 +224,7 @@ test or run that covers it, with its status in this project. A status names the 
        latch edge agreed within 4 uV (Threshold after a release at another code, section Attempt 3).
      - cmp_release at every corner, row ``release_code``.
 
-Status in the clean-clone run of ``.ci/run`` on commit 9c17d37, with every comparator bench on the pair's
+Status in the clean-clone run of ``.ci/run`` on commit 117446d, with every comparator bench on the pair's
 extraction and the sized switches, the sampling drivers and the bias cell from their schematics: the runs
 named for cases 1, 2, 5, 6, 7, 12, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23 and 25 passed at every corner, and
 the controller testbench cases for 1, 4, 10 and 13 passed. The model parts of cases 7, 12 and 13 ran in the
@@ -232,12 +232,14 @@ model bench at every corner, where the worst SNDR of eight DAC mismatch draws wa
 replay of case 13 still left a worst residual of up to 1.38 mV (A low-noise, ff_hot) and a race spacing of
 13.46 mV at ff_hot over 161 offsets replayed 25 times each (document Model bench, section Results), so the
 closing trials do not remove the case in the worst replay, although the SNDR met its limit with every state
-at its worst residual. For
-case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its 0.1 mV at every corner,
-0.110 to 0.311 mV (README, results table). The power of cases 8, 11 and 17 is met. Case 9 is closed by the
-pair's own sign-off run, which passed in the same run. Case 24 was checked at tt outside CI, and case 26 is
-covered by cmp_release's own options. The crossings were rerun with ``make crossings`` on commit 6e4d9ef,
-whose cells are those of commit 9c17d37, and every row was met.
+at its worst residual. Of the 4,025 replays of each state, at most 3 (A low-noise at ff_hot, a share of
+0.0007) ended beyond the calibrated offset's 1.2 mV; these shares come from the model, not from a
+transistor run. For case 3, cmp_cal met the calibrated offset at every seed and cmp_release missed its 0.1
+mV at every corner, 0.110 to 0.311 mV (README, results table). The power of cases 8, 11 and 17 is met.
+Case 9 is closed by the pair's own sign-off run, which passed in the same run. Case 24 was checked at tt
+outside CI. For case 26, cmp_release ran with its tighter tolerances (``reltol=1e-4 trtol=1``) at every
+corner; the breakpoint check of its remedy was run once outside CI. The crossings were rerun with ``make
+crossings`` on commit 6e4d9ef, whose cells are those of commit 117446d, and every row was met.
 
 Revision: switches sized to their nets
 --------------------------------------

@@ -322,7 +322,7 @@ CI over its time budget
    run, and adc_levels, adc_sine and adc_power print their peak memory, so that the cost stays in view.
 
    The model, the two planted circuit faults and the datasheet then brought the clean-clone run of an
-   earlier tree of this revision (commit 9c17d37, which is not in the history) to 120.3 minutes against
+   earlier tree of this revision (commit 9c17d37, which did not land) to 120.3 minutes against
    the 90 that the revision allows, with 816 CPU-minutes printed by the benches, 378 of them by cmp_cal.
    On the machine of the next session the six tt seeds of cmp_cal printed 1031 to 1084 CPU seconds each
    (``signoff sim signoff/sar_adc.toml cmp_cal --corner tt`` on commit a4593da), the speed of that run.
@@ -363,6 +363,9 @@ CI over its time budget
    the tt figures of the clean-clone run on commit 9c17d37 with KLU. Every transient deck and adc_levels'
    model deck now run with KLU. The decks with a noise analysis (cmp_noise and the model's static deck) keep
    Sparse 1.3, since KLU breaks ``.noise``, and so does trim_step, whose operating points take seconds.
+
+   The clean-clone run of ``.ci/run`` on commit 117446d, with every change above, was green after 40.5
+   minutes, and its benches printed 268 CPU-minutes, 119 of them by cmp_cal (README, section Results).
 
 Layout
 ------

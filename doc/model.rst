@@ -228,9 +228,11 @@ Field                   Where ``adc_levels`` takes it
 The model's part is one comparator deck of three Newton solves, three AC points and six short transients,
 and the conversion of five inputs. In ``signoff sim signoff/sar_adc.toml adc_levels`` at ss_cold, ss_hot
 and ff_hot on commit 8eb3aba (an earlier tree of this revision, which did not land), run side by side with two other simulations, it took 36 to 39 CPU seconds a
-corner. In the clean-clone run on commit 9c17d37, whose machine ran the unchanged benches at
-about half the speed of earlier runs, it printed 41 (tt), 72 (ss_cold), 61 (ss_hot) and 57 s (ff_hot) as
-``model_cpu_s``, so at ss_cold and ss_hot it went past the one CPU-minute a corner that it is meant to add.
+corner. In the clean-clone run on commit 9c17d37 (an earlier tree of this revision, which did not land),
+whose machine ran the unchanged benches at about half the speed of earlier runs, it printed 41 (tt), 72
+(ss_cold), 61 (ss_hot) and 57 s (ff_hot) as ``model_cpu_s``, past the one CPU-minute a corner that it is
+meant to add at ss_cold and ss_hot. With its deck on KLU it printed 19.0 (tt), 18.9 (ss_cold), 15.3
+(ss_hot) and 18.2 s (ff_hot) in the clean-clone run on commit 117446d.
 
 Verification
 ------------

@@ -93,9 +93,11 @@ of zero bounds the rate at about 9e-5 with 95 % confidence. Figures whose names 
 Results
 -------
 
-From the clean-clone run of ``.ci/run`` on commit 9c17d37 (``signoff run signoff/sar_adc.toml``), with the
-extracted pair and the bias, switch, driver and array cells from their schematics. That run's machine was
-slow, and the unchanged benches printed about twice the CPU time of the run on commit 35d76ac.
+From the clean-clone run of ``.ci/run`` on commit 117446d (``signoff run signoff/sar_adc.toml``), with the
+extracted pair and the bias, switch, driver and array cells from their schematics. The decision deck ran on
+KLU. Every figure but the bench's CPU time is the same as in the clean-clone run of an earlier tree of this
+revision (commit 9c17d37, which did not land), whose machine was slow and whose bench printed 207 to 296 CPU
+seconds a corner.
 
 =================================== ========= ========= ========= =========
 Figure                              tt        ss_cold   ss_hot    ff_hot
@@ -114,6 +116,9 @@ worst residual, A moderate (mV,     1.15      1.07      1.14      1.17
 model)
 worst residual, B moderate (mV,     1.21      1.27      1.19      1.26
 model)
+share beyond 1.2 mV, A low-noise /  0 /       0.0002 /  0 /       0.0007 /
+A / B moderate (model)              0 /       0 /       0 /       0 /
+                                    0.0002    0.0002    0         0.0002
 race spacing, least (mV, model)     14.10     14.47     14.53     13.46
 race spacing, most (mV, model)      18.62     18.94     19.10     18.20
 noise, A low-noise (mV)             0.169     0.147     0.178     0.200
@@ -132,7 +137,7 @@ tracking time constant, worst (ns)  0.233     0.368     0.319     0.205
 unit capacitance (fF)               5.445     6.790     6.790     4.304
 unit mismatch (%)                   0.285     0.269     0.269     0.302
 comparator input capacitance (pF)   0.362     0.355     0.356     0.369
-bench CPU (s)                       206.6     254.5     295.5     265.6
+bench CPU (s)                       85.7      106.7     94.8      88.6
 =================================== ========= ========= ========= =========
 
 The replay of the trim search with each mode's noise leaves a worst residual beyond the 1.2 mV that
@@ -140,4 +145,7 @@ The replay of the trim search with each mode's noise leaves a worst residual bey
 low-noise, 1.38 mV), and at ff_hot it narrows the race spacing to 13.46 mV against the 14 mV of the
 spacing row. These are the worst of 161 untrimmed offsets replayed 25 times each, not a rate. The model
 converts with every state at its worst residual and with that spacing at once, and still gives 60.82 dB
-at ff_hot. How often a calibration with noise ends beyond 1.2 mV was not computed in this run.
+at ff_hot. The share of replays that end beyond 1.2 mV, over the 4,025 replays of each state spread evenly
+over the trim range, is at most 0.0007 (A low-noise at ff_hot, 3 replays) and 0.0002 (one replay) or
+none elsewhere; it is the chance of a calibration beyond the limit for an untrimmed offset spread evenly
+over the trim range, from the model and its noise figures, not from a transistor run.

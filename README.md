@@ -29,19 +29,20 @@ schematic, so the comparator, calibration and converter rows below say so althou
 
 ![The drawn comparator pair](doc/img/cmp_pair.png)
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 9c17d37, with an empty HOME and
-nothing else started on the machine. That run was green after 120.3 minutes of wall time on 8 cores, with
-eight sign-off runs at once, and its benches printed 816 CPU-minutes (cmp_cal 378, adc_levels 120,
-race_threshold 70, adc_sine 64, cmp_release 48, cmp_decide 33, adc_power 26, race_window 25, model 17).
-The machine ran slowly that day: cmp_cal, cmp_release, adc_sine, adc_power and sampler, whose decks this
-revision did not change, printed 1.8 to 2.0 times the CPU time of the same benches in the run on commit
-35d76ac, which took 55.8 minutes.
-The largest single run was adc_power's gate netlist at 5.3 GB, a calibration run held at most 1.77 GB and
-an adc_levels run 1.39 GB, and the machine's used memory peaked at 15.1 GB (`free`, sampled every 30 s
-beside the run). The pair's sign-off gave `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the only
-row that failed is the release row in `signoff/pending`, and all four planted faults were caught. Each CI
-run prints its own table (`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and
-parts that are not met or not built yet with their reasons.
+Every figure below comes from the clean-clone run of `.ci/run` on commit 117446d, with an empty HOME and
+nothing else started on the machine. That run was green after 40.5 minutes of wall time on 8 cores, with
+eight sign-off runs at once, and its benches printed 268 CPU-minutes (cmp_cal 119, adc_levels 30,
+race_threshold 28, adc_sine 17, cmp_release 15, adc_power 13, race_window 13, cmp_decide 8, ctrl_flow 7,
+model 6). Every transient deck is solved with KLU (document Design failures, section CI over its time
+budget); against the clean-clone run of an earlier tree of this revision without KLU (commit 9c17d37,
+which did not land), every row of the table agreed within 0.001 in its own unit
+except the race window at ss_cold (2.549 ps against 2.529 ps), and the datasheet's largest DNL from the
+model moved from 0.141 to 0.137 LSB. The machine's used memory peaked at 14.7 GB (`free`, sampled every
+10 s beside the run); the memory of single runs was not measured in this run. The pair's sign-off gave
+`SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the only row that failed is the release row in
+`signoff/pending`, and all four planted faults were caught. Each CI run prints its own table
+(`build/signoff/sar_adc/spec/table.md`), and `signoff/pending` lists the rows and parts that are not met or
+not built yet with their reasons.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Bench |
 |---|---|---|---|---|---|---|
@@ -58,9 +59,9 @@ parts that are not met or not built yet with their reasons.
 | Spacing between the comparators, worst seeds | 14 to 23 mV | 15.91 to 17.12 | 15.90 to 18.20 | 15.34 to 17.59 | 14.97 to 16.75 | cmp_cal |
 | Offset before trim, worst state and seed | reported | 7.31 | 6.66 | 6.34 | 7.26 | cmp_cal |
 | Threshold change in the first race, A / B | ≤ 1 LSB | 0.241 / 0.162 | 0.270 / 0.132 | 0.230 / 0.189 | 0.209 / 0.178 | race_threshold |
-| Lead of B's DONE that the arbiter needs to capture B (project row) | 0 to 10 ps | 2.04 | 2.53 | 3.04 | 1.94 | race_window |
+| Lead of B's DONE that the arbiter needs to capture B (project row) | 0 to 10 ps | 2.04 | 2.55 | 3.04 | 1.94 | race_window |
 | Low-noise comparator noise (estimate) | ≤ 0.6 mV | 0.169 | 0.147 | 0.178 | 0.201 | cmp_noise |
-| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.125 | 2.284 | 1.716 | 0.818 | cmp_decide |
+| Moderate decision, 25 µV overdrive | ≤ 2.5 ns | 1.126 | 2.284 | 1.716 | 0.818 | cmp_decide |
 | Held decision after the latch clock falls | ≥ 0.3 ns | 18.65 | 19.13 | 19.05 | 18.41 | strongarm_hold |
 | Half-step ratio of the search cell | 0.45 to 0.55 | 0.502 | 0.503 | 0.503 | 0.502 | trim_step |
 | Trim range either side of mid code | ≥ 18.6 mV | 21.11 | 22.13 | 20.70 | 20.74 | trim_step |
