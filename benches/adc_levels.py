@@ -143,10 +143,7 @@ def model_codes(folder, waves, samples, held, vdd, vref, temp):
     for state, (side, _, clocked) in bench.STATES.items():
         positive, negative = bench.preamp_output(side, flat)
         output = f"v({positive},{negative})"
-        lines += bench.levels(controls[state], vdd) + bench.clocks(vdd, "")
-        lines += bench.newton(state, output, 0, 3, 3)
-        lines += [f"ac lin 1 {bench.AC_FREQUENCY:g} {bench.AC_FREQUENCY:g}", f"let {state}_ac = -imag(i(vd))",
-                  f"print {state}_ac"]
+        lines += bench.clocks(vdd, "") + bench.balance_runs(state, output, controls[state], vdd)
         lines += bench.pair_runs(state, side, clocked, vdd, flat)
     log = bench.run_deck(folder, "model_thresholds", lines, vdd, header=header)
 
@@ -159,11 +156,8 @@ def model_codes(folder, waves, samples, held, vdd, vref, temp):
         inputs.append(top_plate_capacitance(printed_value(log, f"{state}_ac"), bench.AC_FREQUENCY, bench.FIXTURE_CAP))
 
     array = read_array(netlist)
-    sizes = {size for units in array.units.values() for size in units}
-    if len(sizes) != 1:
-        raise SystemExit(f"the array holds units of {len(sizes)} sizes, and the model takes one unit size")
-    unit_cap, _ = read_mim_model(header).unit(*sizes.pop())
-    nets = unit_cap * np.array([len(units) for units in array.units.values()], dtype=float)
+    unit_cap, _ = read_mim_model(header).unit(*array.unit_size())
+    nets = unit_cap * np.array(array.unit_counts(), dtype=float)
     side = Array(nets, array.top_wire + max(inputs))
     # convert uses neither the trim figures nor the tracking table for steady inputs; they are given
     # only because Parameters holds them

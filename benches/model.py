@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 from gen_cdac import groups  # noqa: E402
 from gen_switches import row  # noqa: E402
-from sampler import DECK as SIDE_DECK  # noqa: E402
+from sampler import DECK as SIDE_DECK, pwl, tracking_steps  # noqa: E402
 from sustrim.blocks import (decision_budget, decision_table, latch_estimate, latch_parts,  # noqa: E402
                             half_share, linear_threshold, race_centre, race_lead, top_plate_capacitance, tracking_table,
                             trim_figures)
@@ -102,9 +102,6 @@ TARGETS_LSB = {"a_mod": 4, "b_mod": -4, "a_ln": 0}
 
 # one side's switches and array, as the sampler bench runs them, at fewer levels
 TRACK_LEVELS = [round(0.2 * step, 2) for step in range(7)]
-TRACK_STEP = 0.01
-TRACK_HOLD = 6e-9
-TRACK_WINDOW = 6e-9
 UNITS = dict(groups())
 NEAR, FAR = row()[0][0], row()[-1][0]
 TRACKED = {f"u{UNITS[FAR]}": FAR, f"u{UNITS[NEAR]}": NEAR}
@@ -200,6 +197,12 @@ def newton(name, output, start, steps, tf_steps):
     return lines
 
 
+def balance_runs(state, output, controls, vdd):
+    """A state's preamplifier balance by Newton steps, and its input admittance at AC_FREQUENCY there."""
+    return levels(controls, vdd) + newton(state, output, 0, 3, 3) + [
+        f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", f"let {state}_ac = -imag(i(vd))", f"print {state}_ac"]
+
+
 def static_runs(vdd, flat):
     """Balance, input capacitance and noise of every state, and the trim thresholds, with every vector kept,
     since a save list stops tf, ac and noise."""
@@ -207,8 +210,7 @@ def static_runs(vdd, flat):
     for state, (side, controls, _) in STATES.items():
         positive, negative = preamp_output(side, flat)
         output = f"v({positive},{negative})"
-        lines += levels(controls, vdd) + newton(state, output, 0, 3, 3)
-        lines += [f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}", f"let {state}_ac = -imag(i(vd))", f"print {state}_ac"]
+        lines += balance_runs(state, output, controls, vdd)
         if state in NOISY:
             lines += [f"noise {output} vd {NOISE}", "setplot previous", f"wrdata {state}_noise.dat onoise_spectrum"]
         if state in TRIMMED:
@@ -448,27 +450,14 @@ def characterise_comparators(run, vdd, temp, flat):
     return found
 
 
-def tracking_schedule():
-    points = [(0.0, TRACK_LEVELS[0] - TRACK_STEP / 2)]
-    windows = []
-    for index, level in enumerate(TRACK_LEVELS):
-        start = index * (TRACK_HOLD + TRACK_WINDOW)
-        if index:
-            points += [(start, TRACK_LEVELS[index - 1] + TRACK_STEP / 2), (start + 0.2e-9, level - TRACK_STEP / 2)]
-        edge = start + TRACK_HOLD
-        points += [(edge, level - TRACK_STEP / 2), (edge + 50e-12, level + TRACK_STEP / 2)]
-        windows.append((level, edge, edge + TRACK_WINDOW))
-    return points, windows, len(TRACK_LEVELS) * (TRACK_HOLD + TRACK_WINDOW)
-
-
 def characterise_tracking(run, vdd):
-    points, windows, stop = tracking_schedule()
+    points, windows, stop = tracking_steps(TRACK_LEVELS)
     nets = sorted(net for net, _ in groups())
     bits = "\n".join(f"rbit{net} bit{net} {'vdd' if net % 2 else '0'} 1k" for net in nets)
     saved = " ".join(f"v(bot{net})" for net in TRACKED.values())
     # the sampler bench's deck of one side, with smp held high so that the side tracks throughout
     deck = SIDE_DECK.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-                            root=ROOT, input_points=" ".join(f"{t:.6g} {v:.6g}" for t, v in points),
+                            root=ROOT, input_points=pwl(points),
                             smp_points=f"0 {vdd:g}", bits=bits, bottoms=" ".join(f"bot{net}" for net in nets),
                             bit_nets=" ".join(f"bit{net}" for net in nets), saved=saved, stop=f"{stop:g}")
     run_spice(run, "model_tracking", deck)
@@ -518,11 +507,8 @@ def main():
     array = read_array(text)
     if list(array.units) != [f"bot{index}" for index in range(NETS)]:
         raise ValueError(f"the array's bottom nets are {', '.join(array.units)}, not bot0 to bot{NETS - 1}")
-    sizes = {size for units in array.units.values() for size in units}
-    if len(sizes) != 1:
-        raise ValueError(f"the array holds units of {len(sizes)} sizes, and the model draws one unit size")
-    unit_cap, unit_sigma = read_mim_model(os.environ["SIGNOFF_HEADER"]).unit(*sizes.pop())
-    counts = np.array([len(units) for units in array.units.values()])
+    unit_cap, unit_sigma = read_mim_model(os.environ["SIGNOFF_HEADER"]).unit(*array.unit_size())
+    counts = np.array(array.unit_counts())
 
     comparators = characterise_comparators(run, vdd, temp, is_flat(text))
     taus = characterise_tracking(run, vdd)

@@ -106,20 +106,26 @@ def pwl(points):
     return " ".join(f"{moment:.6g} {level:.6g}" for moment, level in points)
 
 
-def schedule(vdd):
-    input_points = [(0.0, LEVELS[0] - SMALL_STEP / 2)]
+def tracking_steps(levels):
+    """Input points that hold each level for HOLD and then step it by SMALL_STEP, the window (level, start,
+    end) after each step, and the moment the last window ends."""
+    points = [(0.0, levels[0] - SMALL_STEP / 2)]
     windows = []
-    for index, level in enumerate(LEVELS):
+    for index, level in enumerate(levels):
         start = index * (HOLD + WINDOW)
         if index:
-            input_points += [(start, LEVELS[index - 1] + SMALL_STEP / 2), (start + 0.2e-9, level - SMALL_STEP / 2)]
+            points += [(start, levels[index - 1] + SMALL_STEP / 2), (start + 0.2e-9, level - SMALL_STEP / 2)]
         edge = start + HOLD
-        input_points += [(edge, level - SMALL_STEP / 2), (edge + 50e-12, level + SMALL_STEP / 2)]
+        points += [(edge, level - SMALL_STEP / 2), (edge + 50e-12, level + SMALL_STEP / 2)]
         windows.append((level, edge, edge + WINDOW))
+    return points, windows, len(levels) * (HOLD + WINDOW)
+
+
+def schedule(vdd):
+    input_points, windows, release = tracking_steps(LEVELS)
 
     # released onto one reference, then three reference steps, then back to tracking; the other net takes
     # the opposite references, so every handover of both nets is seen once
-    release = len(LEVELS) * (HOLD + WINDOW)
     rise = release + REFERENCE_WINDOW
     fall = rise + REFERENCE_WINDOW
     again = fall + REFERENCE_WINDOW

@@ -27,6 +27,17 @@ class ArrayNetlist:
     top_wire: float      # F from the top plate to ground
     bottom_wires: dict   # bottom net -> F to ground
 
+    def unit_size(self):
+        """The (w_um, l_um) of every unit, since the model draws one unit size."""
+        sizes = {size for units in self.units.values() for size in units}
+        if len(sizes) != 1:
+            raise ValueError(f"the array holds units of {len(sizes)} sizes, and the model draws one unit size")
+        return sizes.pop()
+
+    def unit_counts(self):
+        """Units on each bottom net, in the netlist's order of the nets."""
+        return [len(units) for units in self.units.values()]
+
 
 @dataclass
 class MimModel:

@@ -79,6 +79,14 @@ def test_net_values_add_units_and_their_variances():
     assert values["bot1"][1] == pytest.approx(9e-15 * 0.01 / math.sqrt(4.5))
 
 
+def test_one_unit_size_and_the_counts():
+    array = read_array(ARRAY.replace("w=3 l=1.5", "w=1.5 l=1.5"))
+    assert array.unit_size() == (1.5, 1.5)
+    assert array.unit_counts() == [3, 1]
+    with pytest.raises(ValueError):
+        read_array(ARRAY).unit_size()
+
+
 @pytest.mark.parametrize("change", [
     ("w=3 l=1.5", "w=3 l=1.5 m=2"),
     ("xc3 top bot1", "xc3 bot0 bot1"),
