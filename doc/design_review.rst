@@ -224,7 +224,7 @@ test or run that covers it, with its status in this project. A status names the 
        latch edge agreed within 4 uV (Threshold after a release at another code, section Attempt 3).
      - cmp_release at every corner, row ``release_code``.
 
-Status in the clean-clone run of ``.ci/run`` on commit 117446d, with every comparator bench on the pair's
+Status in the clean-clone run of ``.ci/run`` on commit 2af6e1b, with every comparator bench on the pair's
 extraction and the sized switches, the sampling drivers and the bias cell from their schematics: the runs
 named for cases 1, 2, 5, 6, 7, 12, 14, 15, 16, 17, 18, 19, 20, 21, 22, 23 and 25 passed at every corner, and
 the controller testbench cases for 1, 4, 10 and 13 passed. The model parts of cases 7, 12 and 13 ran in the
@@ -239,7 +239,7 @@ mV at every corner, 0.110 to 0.311 mV (README, results table). The power of case
 Case 9 is closed by the pair's own sign-off run, which passed in the same run. Case 24 was checked at tt
 outside CI. For case 26, cmp_release ran with its tighter tolerances (``reltol=1e-4 trtol=1``) at every
 corner; the breakpoint check of its remedy was run once outside CI. The crossings were rerun with ``make
-crossings`` on commit 6e4d9ef, whose cells are those of commit 117446d, and every row was met.
+crossings`` on commit 6e4d9ef, whose cells are those of commit 2af6e1b, and every row was met.
 
 Revision: switches sized to their nets
 --------------------------------------

@@ -365,7 +365,8 @@ CI over its time budget
    Sparse 1.3, since KLU breaks ``.noise``, and so does trim_step, whose operating points take seconds.
 
    The clean-clone run of ``.ci/run`` on commit 117446d, with every change above, was green after 40.5
-   minutes, and its benches printed 268 CPU-minutes, 119 of them by cmp_cal (README, section Results).
+   minutes, and its benches printed 268 CPU-minutes, 119 of them by cmp_cal; the run on commit 2af6e1b took
+   39.4 minutes and 264 CPU-minutes (README, section Results).
 
 Layout
 ------

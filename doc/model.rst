@@ -231,8 +231,8 @@ and ff_hot on commit 8eb3aba (an earlier tree of this revision, which did not la
 corner. In the clean-clone run on commit 9c17d37 (an earlier tree of this revision, which did not land),
 whose machine ran the unchanged benches at about half the speed of earlier runs, it printed 41 (tt), 72
 (ss_cold), 61 (ss_hot) and 57 s (ff_hot) as ``model_cpu_s``, past the one CPU-minute a corner that it is
-meant to add at ss_cold and ss_hot. With its deck on KLU it printed 19.0 (tt), 18.9 (ss_cold), 15.3
-(ss_hot) and 18.2 s (ff_hot) in the clean-clone run on commit 117446d.
+meant to add at ss_cold and ss_hot. With its deck on KLU it printed 14.5 (tt), 18.1 (ss_cold), 14.9
+(ss_hot) and 17.4 s (ff_hot) in the clean-clone run on commit 2af6e1b.
 
 Verification
 ------------

@@ -93,7 +93,7 @@ of zero bounds the rate at about 9e-5 with 95 % confidence. Figures whose names 
 Results
 -------
 
-From the clean-clone run of ``.ci/run`` on commit 117446d (``signoff run signoff/sar_adc.toml``), with the
+From the clean-clone run of ``.ci/run`` on commit 2af6e1b (``signoff run signoff/sar_adc.toml``), with the
 extracted pair and the bias, switch, driver and array cells from their schematics. The decision deck ran on
 KLU. Every figure but the bench's CPU time is the same as in the clean-clone run of an earlier tree of this
 revision (commit 9c17d37, which did not land), whose machine was slow and whose bench printed 207 to 296 CPU
@@ -137,7 +137,7 @@ tracking time constant, worst (ns)  0.233     0.368     0.319     0.205
 unit capacitance (fF)               5.445     6.790     6.790     4.304
 unit mismatch (%)                   0.285     0.269     0.269     0.302
 comparator input capacitance (pF)   0.362     0.355     0.356     0.369
-bench CPU (s)                       85.7      106.7     94.8      88.6
+bench CPU (s)                       93.8      114.1     105.0     94.7
 =================================== ========= ========= ========= =========
 
 The replay of the trim search with each mode's noise leaves a worst residual beyond the 1.2 mV that

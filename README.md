@@ -29,15 +29,16 @@ schematic, so the comparator, calibration and converter rows below say so althou
 
 ![The drawn comparator pair](doc/img/cmp_pair.png)
 
-Every figure below comes from the clean-clone run of `.ci/run` on commit 117446d, with an empty HOME and
-nothing else started on the machine. That run was green after 40.5 minutes of wall time on 8 cores, with
-eight sign-off runs at once, and its benches printed 268 CPU-minutes (cmp_cal 119, adc_levels 30,
-race_threshold 28, adc_sine 17, cmp_release 15, adc_power 13, race_window 13, cmp_decide 8, ctrl_flow 7,
-model 6). Every transient deck is solved with KLU (document Design failures, section CI over its time
+Every figure below comes from the clean-clone run of `.ci/run` on commit 2af6e1b, with an empty HOME and
+nothing else started on the machine. That run was green after 39.4 minutes of wall time on 8 cores, with
+eight sign-off runs at once, and its benches printed 264 CPU-minutes (cmp_cal 122, adc_levels 36,
+race_threshold 22, adc_sine 19, cmp_release 13, adc_power 13, cmp_decide 9, race_window 9, model 7,
+ctrl_flow 7). The run on commit 117446d, before three bench helpers were shared, gave the same table
+in 40.5 minutes. Every transient deck is solved with KLU (document Design failures, section CI over its time
 budget); against the clean-clone run of an earlier tree of this revision without KLU (commit 9c17d37,
 which did not land), every row of the table agreed within 0.001 in its own unit
 except the race window at ss_cold (2.549 ps against 2.529 ps), and the datasheet's largest DNL from the
-model moved from 0.141 to 0.137 LSB. The machine's used memory peaked at 14.7 GB (`free`, sampled every
+model moved from 0.141 to 0.137 LSB. The machine's used memory peaked at 14.6 GB (`free`, sampled every
 10 s beside the run); the memory of single runs was not measured in this run. The pair's sign-off gave
 `SIGNOFF PASS`, and the converter's gave `SIGNOFF OPEN`: the only row that failed is the release row in
 `signoff/pending`, and all four planted faults were caught. Each CI run prints its own table
