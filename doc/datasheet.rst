@@ -162,8 +162,9 @@ Power
 
 ``adc_power`` runs the core at tt and 2 MS/s with an input at the centre of code 700, with calibration
 skipped, and the controller's RTL through co-simulation. It then runs the controller's gate netlist on the
-kit's cell transistor netlists alone, replaying the core's decisions. Each power is the mean over one
-conversion of 14 clocks.
+kit's cell transistor netlists alone, which carry no junction areas or cell wiring, so the controller's
+share and the total leave that capacitance out. The gate netlist replays the core's decisions. Each
+power is the mean over one conversion of 14 clocks.
 
 =============================================== ====================== =====================================
 Part                                            Power at tt, 2 MS/s    Notes
@@ -171,7 +172,8 @@ Part                                            Power at tt, 2 MS/s    Notes
 analog supply (preamplifiers, trim DACs,        |power_analog|         mean VDD current |vdd_current|
 latches, bias, switch drivers)
 reference charge                                |power_reference|      mean VREF current |vref_current|
-controller, gate netlist on transistors         |power_controller|     routed wiring not included
+controller, gate netlist on transistors         |power_controller|     kit cell netlists, without junction
+                                                                       areas, cell wiring or routed wiring
 decision drive                                  |power_drive|          the core's decision buffers into the
                                                                                        controller's inputs
 total                                           |power_total|          against 0.6 mW
@@ -272,7 +274,7 @@ stands, signoff ends with ``SIGNOFF OPEN`` and no release is made.
 
 Only the comparator pair is drawn. The capacitor array, the switches, the sampling drivers, the bias cell
 and the core's wiring are schematics with estimated wire loads, and the controller's power leaves out its
-routed wiring.
+cells' junction areas and wiring and its routed wiring.
 
 Remaking this document
 ----------------------

@@ -223,6 +223,12 @@ test or run that covers it, with its status in this project. A status names the 
      - cmp_release runs with ``.options reltol=1e-4 trtol=1``. A copy with a breakpoint every 5 ps at each
        latch edge agreed within 4 uV (Threshold after a release at another code, section Attempt 3).
      - cmp_release at every corner, row ``release_code``.
+   * - 27
+     - The documents did not say that the controller's power comes from kit cell netlists without junction
+       areas or cell wiring.
+     - medium
+     - README and datasheet say so.
+     - adc_power not rerun. Row ``power`` met on commit 2af6e1b.
 
 Status in the clean-clone run of ``.ci/run`` on commit 2af6e1b, with every comparator bench on the pair's
 extraction and the sized switches, the sampling drivers and the bias cell from their schematics: the runs

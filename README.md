@@ -76,16 +76,16 @@ not built yet with their reasons.
 | Controller bench failures, unknown outputs | 0 | 0, 0 |  |  |  | ctrl_sim |
 | Controller setup / hold slack, slow and fast, 5 % derate | ≥ 0 ns | 1.19 / 0.16 |  |  |  | ctrl_flow |
 | Controller routing violations | 0 | 0 |  |  |  | ctrl_flow |
-| Total power, 2 MS/s | ≤ 0.6 mW | 0.328 |  |  |  | adc_power |
+| Total power, 2 MS/s, without the controller cells' own capacitance | ≤ 0.6 mW | 0.328 |  |  |  | adc_power |
 
 The [datasheet](doc/datasheet.rst) gives the IP's ports, timing, operating conditions and curves.
 
 Empty cells are rows that the specification holds at the typical corner alone. Figures in bold are
 missed. The pair's own sign-off (`signoff run signoff/cmp_pair.toml`) passed in the same run: DRC with no
 violation, LVS, and the pair's moderate decision within its 2.5 ns at every corner. The power is
-0.1883 mW from the analog supply, 0.0281 mW from the reference,
-0.1107 mW for the controller's gate netlist and 0.0008 mW of decision
-drive. The bottom-plate switch drivers share the analog supply, and the bench does not separate them.
+0.1883 mW from the analog supply, 0.0281 mW from the reference, 0.1107 mW for the controller's gate
+netlist (kit cell netlists without junction areas or wiring) and 0.0008 mW of decision drive. The
+bottom-plate switch drivers share the analog supply, and the bench does not separate them.
 adc_power runs the core with the controller's RTL and then the gate netlist alone, replaying the core's
 decisions (document Design failures, section Power run stopped by the memory limit). The SNDR comes from
 the behavioural model, filled at each corner from the model bench's block runs (document Model bench), and
