@@ -228,7 +228,7 @@ test or run that covers it, with its status in this project. A status names the 
        areas or cell wiring.
      - medium
      - README and datasheet say so.
-     - adc_power not rerun. Row ``power`` met on commit 2af6e1b.
+     - adc_power in the run on commit bdb86d0, on the schematic: 0.3279 mW, met.
 
 Status in the clean-clone run of ``.ci/run`` on commit 2af6e1b, with every comparator bench on the pair's
 extraction and the sized switches, the sampling drivers and the bias cell from their schematics: the runs

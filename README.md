@@ -34,7 +34,12 @@ nothing else started on the machine. That run was green after 39.4 minutes of wa
 eight sign-off runs at once, and its benches printed 264 CPU-minutes (cmp_cal 122, adc_levels 36,
 race_threshold 22, adc_sine 19, cmp_release 13, adc_power 13, cmp_decide 9, race_window 9, model 7,
 ctrl_flow 7). The run on commit 117446d, before three bench helpers were shared, gave the same table
-in 40.5 minutes. Every transient deck is solved with KLU (document Design failures, section CI over its time
+in 40.5 minutes. The clean-clone run on commit bdb86d0, which changed documents only, gave the same
+table on a machine of 8 cores at 2.0 GHz, where it took 115.4 minutes of wall time, over the project's
+80-minute target, and its benches printed 741 CPU-minutes (cmp_cal 316, race_threshold 89, adc_levels
+83, adc_sine 43, race_window 40, cmp_decide 34, cmp_release 33, adc_power 29, model 22, ctrl_flow 18).
+On that machine race_window at tt printed 451 CPU s when run alone (`signoff sim`) and 616 s within
+the run. Every transient deck is solved with KLU (document Design failures, section CI over its time
 budget); against the clean-clone run of an earlier tree of this revision without KLU (commit 9c17d37,
 which did not land), every row of the table agreed within 0.001 in its own unit
 except the race window at ss_cold (2.549 ps against 2.529 ps), and the datasheet's largest DNL from the
